@@ -1,0 +1,54 @@
+# ============================================================================
+# Makefile   build, simulation and test targets of cabvor
+# ============================================================================
+
+PYTHON  ?= python3
+SIGNOFF ?= signoff
+CONFIG  := signoff/cabvor.toml
+PHASE   := build/phase/cabvor_phase.spice
+
+.PHONY: all logic sim mc trim blocks slow-ramps test signoff clean
+
+all: logic test
+
+# ----------------------------------------------------------------------------
+# Phase logic
+# ----------------------------------------------------------------------------
+logic: $(PHASE)
+
+$(PHASE): rtl/cabvor_phase.sv scripts/synth_phase.py
+	$(PYTHON) scripts/synth_phase.py
+
+# ----------------------------------------------------------------------------
+# Simulation
+# ----------------------------------------------------------------------------
+sim: logic
+	$(SIGNOFF) sim $(CONFIG) dc --corner tt
+	$(SIGNOFF) sim $(CONFIG) tran --corner tt
+
+mc: logic
+	$(SIGNOFF) sim $(CONFIG) dc --corner tt --samples 300
+	$(SIGNOFF) sim $(CONFIG) dc --corner slow --samples 300
+
+trim: logic
+	$(SIGNOFF) sim $(CONFIG) trim --corner tt
+
+blocks: logic
+	$(SIGNOFF) sim $(CONFIG) switch --corner slow
+	$(SIGNOFF) sim $(CONFIG) switch --corner fast
+	$(SIGNOFF) sim $(CONFIG) filter --corner slow
+	$(SIGNOFF) sim $(CONFIG) filter --corner fast
+	$(SIGNOFF) sim $(CONFIG) startup_open --corner slow
+
+signoff: logic
+	$(SIGNOFF) run $(CONFIG)
+
+# ----------------------------------------------------------------------------
+# Tests
+# ----------------------------------------------------------------------------
+test: logic
+	$(PYTHON) -m pytest -q tests
+	sh tests/phase/run.sh
+
+clean:
+	rm -rf build

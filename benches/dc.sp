@@ -1,0 +1,84 @@
+cabvor dc: averaged VREF from the two static chop states
+* ============================================================================
+* dc.sp   averaged and single-state VRAW of one die
+* ============================================================================
+
+.include cells/cabvor_analog.spice
+
+.param state = 1
+.param code  = 32
+.param b0 = {floor(code/1)  - 2*floor(code/2)}
+.param b1 = {floor(code/2)  - 2*floor(code/4)}
+.param b2 = {floor(code/4)  - 2*floor(code/8)}
+.param b3 = {floor(code/8)  - 2*floor(code/16)}
+.param b4 = {floor(code/16) - 2*floor(code/32)}
+.param b5 = {floor(code/32) - 2*floor(code/64)}
+
+* ----------------------------------------------------------------------------
+* Supplies
+* ----------------------------------------------------------------------------
+VDD   VDD   0  {vdd}
+VDDL  VDDL  0  {vdd}
+VSS   VSS   0  0
+
+* ----------------------------------------------------------------------------
+* Static chop state, filter lines and trim code through kit cells
+* ----------------------------------------------------------------------------
+VSTATE STATE 0 {state*vdd}
+XBPH1  PH1  STATE VDDL VSS sg13g2_buf_1
+XBPH2  PH2  STATE VDDL VSS sg13g2_inv_1
+VSON   SON  0 {vdd}
+XBS1   S1   SON VDDL VSS sg13g2_buf_1
+XBS2   S2   SON VDDL VSS sg13g2_buf_1
+XBSH   SH   SON VDDL VSS sg13g2_buf_1
+VC0 C0 0 {b0*vdd}
+VC1 C1 0 {b1*vdd}
+VC2 C2 0 {b2*vdd}
+VC3 C3 0 {b3*vdd}
+VC4 C4 0 {b4*vdd}
+VC5 C5 0 {b5*vdd}
+XBT0 TRIM0 C0 VDDL VSS sg13g2_buf_1
+XBT1 TRIM1 C1 VDDL VSS sg13g2_buf_1
+XBT2 TRIM2 C2 VDDL VSS sg13g2_buf_1
+XBT3 TRIM3 C3 VDDL VSS sg13g2_buf_1
+XBT4 TRIM4 C4 VDDL VSS sg13g2_buf_1
+XBT5 TRIM5 C5 VDDL VSS sg13g2_buf_1
+
+* ----------------------------------------------------------------------------
+* Reference and load
+* ----------------------------------------------------------------------------
+XDUT  VDD VSS PH1 PH2 S1 S2 SH TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 VRAW VREF cabvor_analog
+CLOAD VREF 0 2p
+* The load is the input device of a p-input error amplifier, whose tail
+* sits about one gate-source voltage above VREF.
+VTAIL VTAIL 0 1.0
+XLOAD VTAIL VREF VTAIL VTAIL sg13_lv_pmos w=4u l=1u
+
+.options reltol=1e-4 method=gear
+
+.control
+set num_threads=1
+option noinit
+
+* state 1
+op
+set p1 = $curplot
+
+* state 2 on the same die
+alterparam state = 0
+reset
+op
+set p2 = $curplot
+
+let vraw1 = {$p1}.v(vraw)
+let vraw2 = {$p2}.v(vraw)
+let vref_avg_mv    = 500*(vraw1 + vraw2)
+let vref_state1_mv = 1000*vraw1
+let vraw_split_mv  = 1000*abs(vraw1 - vraw2)
+echo "vref_avg_mv = $&vref_avg_mv"
+echo "vref_state1_mv = $&vref_state1_mv"
+echo "vraw_split_mv = $&vraw_split_mv"
+rusage all
+.endc
+
+.end

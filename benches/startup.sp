@@ -1,0 +1,68 @@
+cabvor startup: supply ramp from zero with the clock running
+* ============================================================================
+* startup.sp   20 us supply ramp, 200 us run
+* ============================================================================
+
+.include cells/cabvor_analog.spice
+.include cells/cabvor.spice
+
+.param tramp = 20u
+.param code  = 32
+.param b0 = {floor(code/1)  - 2*floor(code/2)}
+.param b1 = {floor(code/2)  - 2*floor(code/4)}
+.param b2 = {floor(code/4)  - 2*floor(code/8)}
+.param b3 = {floor(code/8)  - 2*floor(code/16)}
+.param b4 = {floor(code/16) - 2*floor(code/32)}
+.param b5 = {floor(code/32) - 2*floor(code/64)}
+
+* ----------------------------------------------------------------------------
+* Ramped supply, shared by the reference and its control cells
+* ----------------------------------------------------------------------------
+VDD   VDD   0  PWL(0 0 {tramp} {vdd})
+VSS   VSS   0  0
+
+* ----------------------------------------------------------------------------
+* Clock, reset released with the rail, trim code
+* ----------------------------------------------------------------------------
+* The bench clock's amplitude follows the ramping rail.
+VCLK   CLKUNIT 0 PULSE(0 1 0.625u 2n 2n 0.623u 1.25u)
+ECLK   CLKRAW 0 VOL='V(VDD)*V(CLKUNIT)'
+XBCLK  CLK  CLKRAW VDD VSS sg13g2_buf_1
+XBRST  RST_N VDD VDD VSS sg13g2_buf_1
+EC0 C0 0 VDD 0 {b0}
+EC1 C1 0 VDD 0 {b1}
+EC2 C2 0 VDD 0 {b2}
+EC3 C3 0 VDD 0 {b3}
+EC4 C4 0 VDD 0 {b4}
+EC5 C5 0 VDD 0 {b5}
+XBT0 TRIM0 C0 VDD VSS sg13g2_buf_1
+XBT1 TRIM1 C1 VDD VSS sg13g2_buf_1
+XBT2 TRIM2 C2 VDD VSS sg13g2_buf_1
+XBT3 TRIM3 C3 VDD VSS sg13g2_buf_1
+XBT4 TRIM4 C4 VDD VSS sg13g2_buf_1
+XBT5 TRIM5 C5 VDD VSS sg13g2_buf_1
+
+* ----------------------------------------------------------------------------
+* Reference and load
+* ----------------------------------------------------------------------------
+XDUT  VDD VSS CLK RST_N TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 VREF cabvor
+CLOAD VREF 0 2p
+* The load is the input device of a p-input error amplifier, whose tail
+* sits about one gate-source voltage above VREF, and it
+* ramps with the rail.
+ETAIL VTAIL 0 VOL='min(V(VDD), 1.0)'
+XLOAD VTAIL VREF VTAIL VTAIL sg13_lv_pmos w=4u l=1u
+
+.options reltol=1e-4 method=gear
+
+.control
+set num_threads=1
+option noinit
+set filetype=binary
+save v(vref) v(vdd)
+tran 10n 200u 0 20n
+write startup.raw
+rusage all
+.endc
+
+.end

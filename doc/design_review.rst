@@ -1,0 +1,155 @@
+.. ============================================================================
+.. design_review.rst   findings on the plan and where each is covered
+.. ============================================================================
+
+=====================
+cabvor design review
+=====================
+
+1 Findings
+==========
+
+Each finding below was raised against the plan of the reference, before any
+transistor was simulated. The table gives the failing case, its severity, the
+fix now in the circuit or its reason for none, and the bench or pending row
+that covers it. A bench named here is a bench of the sign-off configuration
+``signoff/cabvor.toml`` unless it is called a make target. Severity is *high*
+where a specification row fails outright and *medium* where margin is eroded
+or a check could pass falsely.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 32 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-1
+     - Swap switches of one channel length either leak tens of nA at ff,
+       105 °C, or fail to conduct at ss, -20 °C, 1.08 V.
+     - high
+     - L = 0.13 µm force switches with static gate drive from VDD, and
+       Kelvin sense switches that carry no DC current, so the force-switch
+       drop is outside the sensed loop (see section 2, case 1). The drop on
+       the foot side is in series with R1 and is absorbed by the trim.
+     - bench ``switch`` (rows ``swap_leak`` at fast, ``sense_ron`` at
+       slow); ``trim`` at fast with 105 °C in its box; ``psr`` at slow
+   * - DR-2
+     - A ±25 % parallel trim of all of R1 needs about 100 000 squares and
+       loads node B with 14 pF to 47 pF.
+     - high
+     - ±12 % trim as R1 = R_S + R_P ∥ six binary branches, about
+       10 000 squares.
+     - ``stab`` at codes 0, 31, 32 and 63 at every corner; ``trim`` prints
+       the number of reversals of the temperature slope against code
+   * - DR-3
+     - Mirror units of 50 µm² miss the kit's width draw, and the fix puts
+       25 pF on VG.
+     - high
+     - Units of about 120 µm² with W ≥ 8 µm as series stacks of L ≤ 10 µm,
+       DTMOSTs ≥ 4 µm², rppd ≥ 1 µm wide, OTA second stage ≥ 12 µA with a
+       nulling resistor.
+     - ``dc`` with 30 samples at each corner; ``stab``; ``make mc`` with
+       300 samples at typical and slow
+   * - DR-4
+     - The OTA's load mirror outside the choppers adds about 10 mV at VREF.
+     - high
+     - The first-stage chopper also swaps which load device is
+       diode-connected.
+     - ``dc`` at typical, stretch row ``vref_state_sigma`` and goal
+       ``chop_sigma_ratio``
+   * - DR-5
+     - The start-up releases inside the neutral region below DTMOST
+       conduction.
+     - high
+     - The start-up compares VB with a replica DTMOST fed from VG, keeps
+       sinking VG until the DTMOSTs conduct, and releases with hysteresis.
+     - bench ``startup_open`` at slow (row ``startup_release``);
+       ``startup`` at every corner; sampled start-up rows are pending
+       (``startup_sampled``)
+   * - DR-6
+     - Tracking through R3 in one slot takes 16 to 30 periods, and an
+       undummied switch moves the mean by 2 mV to 4 mV at ff.
+     - high
+     - S1 and S2 track over two slots, SH shares once a period, dummies on
+       every filter switch.
+     - bench ``filter`` (rows ``filter_periods`` at slow,
+       ``filter_offset`` at fast); ``startup`` at slow
+   * - DR-7
+     - 170 pA of DC load on the held output uses the whole mean allowance.
+     - medium
+     - Load fixed as one sg13_lv_pmos of W = 4 µm, L = 1 µm, pin budget
+       30 pA at ff, 105 °C.
+     - ``tran`` prints ``ipin_pa`` (row ``vref_pin_current`` at fast)
+   * - DR-8
+     - The chop rows run without mismatch and cannot see a wrong sample
+       slot.
+     - medium
+     - ``tran`` takes its own static states and prints ``vraw_split_mv``.
+       Rows on the same figures with fixed-seed samples are pending
+       (``chop_sampled``).
+     - ``tran``; the planted fault "S2 in slot 3" is pending
+   * - DR-9
+     - One delay cell gives no usable gap, and phase edges of 12 ns to
+       25 ns let all four switches conduct together.
+     - high
+     - A chain of kit delay cells kept through synthesis, cross-coupled
+       NOR non-overlap, static drivers in ``cabvor_swapdrv``.
+     - ``tran`` prints the dead time at the switch gates (row
+       ``swap_dead_time``); the routed check is pending with the flow
+   * - DR-10
+     - The CPU estimate left out faults and long start-up cases.
+     - medium
+     - reltol set in every deck, ``tran`` starts from the reset operating
+       point, each bench logs its CPU time, slow ramps are make targets.
+     - the CI log of ``signoff run``
+   * - DR-11
+     - A swap moves charge the same way at both transitions and shifts the
+       mean.
+     - high
+     - At most 0.35 pF on each anode node, short switches.
+     - ``tran`` prints ``track1_error_mv`` and ``track2_error_mv``
+   * - DR-12
+     - Static states set by tie cells are two different dies.
+     - high
+     - One source drives PH1 and PH2 through kit buffers, and both states
+       are solved in one run with alterparam and reset.
+     - ``dc``, ``psr``, ``stab``, ``trim``
+
+2 Cases on the revised plan
+===========================
+
+Three further cases were raised by reading the plan and the specification.
+Each was checked with the shortest simulation that shows it. The table gives
+the outcome.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 34 26
+
+   * - Case
+     - Failing case
+     - Outcome
+     - Covered by
+   * - 1
+     - A bootstrapped swap gate cannot stay above VDD with PH1 and PH2
+       static (reset or a static chop state), which leaves 0.63 V of gate
+       drive at ss, -20 °C, 1.08 V.
+     - Holds. The bootstrap was dropped before any transistor was drawn.
+       The gates are driven statically from VDD, and sense switches carry
+       the anode voltage to the OTA.
+     - ``switch`` at slow, rows ``sense_ron`` and ``swap_leak``
+   * - 2
+     - The OTA's second-stage pull-up outruns a start-up sink capped at
+       5 µA and holds the core at about 40 % current.
+     - Holds. The start-up sink on VG is sized to at least 1.5 times the
+       pull-up at the release point and stays on until the DTMOSTs conduct.
+     - ``startup_open`` at slow, row ``startup_sink``
+   * - 3
+     - Supply rejection from the two end points alone can hide a bowed
+       curve.
+     - Holds. ``psr`` sweeps VDD from 1.08 V to 1.32 V in 20 mV steps and
+       takes the largest less the smallest averaged VREF.
+     - ``psr`` at every corner (row ``psr_dc``)
