@@ -24,9 +24,11 @@ VSS   VSS   0  0
 * ----------------------------------------------------------------------------
 * Clock, reset released with the rail, trim code
 * ----------------------------------------------------------------------------
-* The bench clock's amplitude follows the ramping rail.
-VCLK   CLKUNIT 0 PULSE(0 1 0.625u 2n 2n 0.623u 1.25u)
-ECLK   CLKRAW 0 VOL='V(VDD)*V(CLKUNIT)'
+* The clock source keeps its full swing while the rail ramps, as a clock
+* from an always-on domain would. It switches in 0.2 ns and the kit buffer
+* shapes the edge, since slower source edges stopped ngspice at a clock
+* edge with "timestep too small".
+VCLK   CLKRAW 0 PULSE(0 {vdd} 0.625u 0.2n 0.2n 0.6248u 1.25u)
 XBCLK  CLK  CLKRAW VDD VSS sg13g2_buf_1
 XBRST  RST_N VDD VDD VSS sg13g2_buf_1
 EC0 C0 0 VDD 0 {b0}
@@ -60,7 +62,7 @@ set num_threads=1
 option noinit
 set filetype=binary
 save v(vref) v(vdd)
-tran 10n 200u 0 20n
+tran 5n 130u 0 20n
 write startup.raw
 rusage all
 .endc

@@ -6,10 +6,9 @@ cabvor tran: chopped output against its own static states
 .include cells/cabvor_analog.spice
 .include cells/cabvor.spice
 
-* Reset is released while CLK is low. The clock is gated off at tstop, with
+* Reset is released while CLK is low. The clock stops after 105 pulses, with
 * CLK low and the counter in chop state 2, so the run ends in a static state.
 .param trelease = 2.2u
-.param tstop    = 151.6u
 .param code     = 32
 .param b0 = {floor(code/1)  - 2*floor(code/2)}
 .param b1 = {floor(code/2)  - 2*floor(code/4)}
@@ -28,11 +27,12 @@ VSS   VSS   0  0
 * ----------------------------------------------------------------------------
 * Clock, reset and trim code through kit cells
 * ----------------------------------------------------------------------------
-VCLK   CLKRAW 0 PULSE(0 {vdd} 0.625u 2n 2n 0.623u 1.25u)
-VEN    EN     0 PWL(0 {vdd} {tstop} {vdd} {tstop+2n} 0)
-VRST   RSTRAW 0 PWL(0 0 {trelease} 0 {trelease+2n} {vdd})
-XGCLK  CLKG CLKRAW EN VDDL VSS sg13g2_and2_1
-XBCLK  CLK  CLKG VDDL VSS sg13g2_buf_1
+* The sources switch in 0.2 ns and the kit buffers shape the edges. With
+* 2 ns source edges, or a clock gate in the path, ngspice stopped at a
+* clock edge with "timestep too small".
+VCLK   CLKRAW 0 PULSE(0 {vdd} 0.625u 0.2n 0.2n 0.6248u 1.25u 105)
+VRST   RSTRAW 0 PWL(0 0 {trelease} 0 {trelease+0.2n} {vdd})
+XBCLK  CLK  CLKRAW VDDL VSS sg13g2_buf_1
 XBRST  RST_N RSTRAW VDDL VSS sg13g2_buf_1
 VC0 C0 0 {b0*vdd}
 VC1 C1 0 {b1*vdd}
@@ -58,6 +58,28 @@ CLOAD VLOAD 0 2p
 VTAIL VTAIL 0 1.0
 XLOAD VTAIL VLOAD VTAIL VTAIL sg13_lv_pmos w=4u l=1u
 
+* ----------------------------------------------------------------------------
+* Reset state of the phase logic as a starting guess
+* ----------------------------------------------------------------------------
+* The PH1/PH2 non-overlap ring is determinate in reset, yet its 22 delay
+* cells defeat gmin and source stepping at ss, -20 C. These guesses are the
+* reset values of the logic and only start the Newton iteration.
+.nodeset v(xdut.xphase.run)=0 v(xdut.xphase.count_0)=0 v(xdut.xphase.count_1)=0
++ v(xdut.xphase.share_open)=0 v(xdut.xphase.share_close)=0 v(xdut.xphase.sample2)=0
++ v(xdut.xphase.phase_n)={vdd} v(xdut.xphase.sample1_next)={vdd} v(xdut.xphase.share_next)={vdd}
++ v(xdut.xphase.s1_delay_mid)=0 v(xdut.xphase.sample1_late)=0
++ v(xdut.xphase.ph1_chain_0)={vdd} v(xdut.xphase.ph2_chain_0)=0
++ v(xdut.xphase.ph1_chain_1)={vdd} v(xdut.xphase.ph2_chain_1)=0
++ v(xdut.xphase.ph1_chain_2)={vdd} v(xdut.xphase.ph2_chain_2)=0
++ v(xdut.xphase.ph1_chain_3)={vdd} v(xdut.xphase.ph2_chain_3)=0
++ v(xdut.xphase.ph1_chain_4)={vdd} v(xdut.xphase.ph2_chain_4)=0
++ v(xdut.xphase.ph1_chain_5)={vdd} v(xdut.xphase.ph2_chain_5)=0
++ v(xdut.xphase.ph1_chain_6)={vdd} v(xdut.xphase.ph2_chain_6)=0
++ v(xdut.xphase.ph1_chain_7)={vdd} v(xdut.xphase.ph2_chain_7)=0
++ v(xdut.xphase.ph1_chain_8)={vdd} v(xdut.xphase.ph2_chain_8)=0
++ v(xdut.xphase.ph1_chain_9)={vdd} v(xdut.xphase.ph2_chain_9)=0
++ v(xdut.xphase.ph1_chain_10)={vdd} v(xdut.xphase.ph2_chain_10)=0
+
 .options reltol=1e-4 method=gear
 
 .control
@@ -65,7 +87,7 @@ set num_threads=1
 option noinit
 set filetype=binary
 save v(vref) v(xdut.vraw) v(xdut.ph1) v(xdut.ph2) v(xdut.xanalog.gxa) v(xdut.xanalog.gya) v(xdut.s1) v(xdut.s2) v(xdut.sh) i(vdd) i(vpin)
-tran 5n 185u 0 20n
+tran 5n 140u 0 20n
 write tran.raw
 rusage all
 .endc

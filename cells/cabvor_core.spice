@@ -62,8 +62,8 @@ XSXF  F   GXF XP VSS sg13_lv_nmos w=10u l=0.13u     $ Ron adds to R1, under 0.5 
 XSYF  F   GYF YP VSS sg13_lv_nmos w=10u l=0.13u     $ as XSXF
 
 * Kelvin sense
-XKX   VS  GXA XP VSS sg13_lv_nmos w=1u l=0.13u      $ drives only an OTA gate, small for anode charge
-XKY   VS  GYA YP VSS sg13_lv_nmos w=1u l=0.13u      $ as XKX
+XKX   VS  GXA XP VSS sg13_lv_nmos w=3u l=0.13u      $ under 10 kohm at ss, -20 C, 1.08 V; drives only an OTA gate
+XKY   VS  GYA YP VSS sg13_lv_nmos w=3u l=0.13u      $ as XKX
 
 * ----------------------------------------------------------------------------
 * R2A, R2B and R3

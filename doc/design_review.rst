@@ -97,8 +97,9 @@ or a check could pass falsely.
      - high
      - A chain of kit delay cells kept through synthesis, cross-coupled
        NOR non-overlap, static drivers in ``cabvor_swapdrv``.
-     - ``tran`` prints the dead time at the switch gates (row
-       ``swap_dead_time``); the routed check is pending with the flow
+     - ``tran`` prints the dead time at the switch gates (rows
+       ``swap_dead_min`` and ``swap_dead_max``); the routed check is
+       pending with the flow
    * - DR-10
      - The CPU estimate left out faults and long start-up cases.
      - medium
@@ -137,19 +138,23 @@ the outcome.
      - A bootstrapped swap gate cannot stay above VDD with PH1 and PH2
        static (reset or a static chop state), which leaves 0.63 V of gate
        drive at ss, -20 °C, 1.08 V.
-     - Holds. The bootstrap was dropped before any transistor was drawn.
-       The gates are driven statically from VDD, and sense switches carry
-       the anode voltage to the OTA.
+     - Holds for the plan. No bootstrapped driver was simulated, because
+       the bootstrap was dropped before any transistor was drawn. The gates
+       are driven statically from VDD, and sense switches carry the anode
+       voltage to the OTA. The ``switch`` bench measures 732 ohm for a force
+       switch and 3.9 kohm for a sense switch at ss, -20 °C, 1.08 V.
      - ``switch`` at slow, rows ``sense_ron`` and ``swap_leak``
    * - 2
      - The OTA's second-stage pull-up outruns a start-up sink capped at
        5 µA and holds the core at about 40 % current.
-     - Holds. The start-up sink on VG is sized to at least 1.5 times the
-       pull-up at the release point and stays on until the DTMOSTs conduct.
+     - Holds for the plan. The start-up sink on VG is sized to at least
+       1.5 times the pull-up at the release point and stays on until the
+       DTMOSTs conduct. ``startup_open`` measures a ratio of 14 at ss,
+       -20 °C, 1.08 V.
      - ``startup_open`` at slow, row ``startup_sink``
    * - 3
      - Supply rejection from the two end points alone can hide a bowed
        curve.
-     - Holds. ``psr`` sweeps VDD from 1.08 V to 1.32 V in 20 mV steps and
-       takes the largest less the smallest averaged VREF.
+     - Holds for the plan. ``psr`` sweeps VDD from 1.08 V to 1.32 V in
+       20 mV steps and takes the largest less the smallest averaged VREF.
      - ``psr`` at every corner (row ``psr_dc``)

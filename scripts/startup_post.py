@@ -2,6 +2,12 @@
 # ============================================================================
 # startup_post.py   settling of VREF after the supply ramp
 # ============================================================================
+# The final value is the mean of the last chop period, so the ripple does not
+# set the band. The filter's error shrinks by at most a ratio of 0.75 each
+# period (Architecture, section 7), so whatever error is left at the end of
+# the run is at most 0.75 / (1 - 0.75) = 3 times the change between the last
+# two period means. A run whose residue could exceed a tenth of the band, or
+# that ends outside the band, gives no figure.
 
 import os
 import sys
@@ -12,26 +18,28 @@ import measure  # noqa: E402
 import rawfile  # noqa: E402
 
 RAMP_END = 20e-6
-FINAL_SPAN = 5e-6
+PERIOD = 5e-6
 TOLERANCE = 0.01
+SHRINK = 0.75
 
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     plot = rawfile.last_plot(folder / "startup.raw")
     time, vref = plot["time"], plot["v(vref)"]
-    if time[-1] < RAMP_END + 10 * FINAL_SPAN:
+    if time[-1] < RAMP_END + 4 * PERIOD:
         raise measure.MeasureError(f"the run ends at {time[-1] * 1e6:.1f} us, too short")
 
-    # The final value is one chop period's mean, so the ripple does not set the band.
-    final = measure.mean(time, vref, time[-1] - FINAL_SPAN, time[-1])
+    final = measure.mean(time, vref, time[-1] - PERIOD, time[-1])
+    before = measure.mean(time, vref, time[-1] - 2 * PERIOD, time[-1] - PERIOD)
+    residue = abs(final - before) * SHRINK / (1 - SHRINK)
     print(f"vref_final = {final:.6f}")
-    try:
-        settle = measure.settling_time(time, vref, final, TOLERANCE, RAMP_END)
-    except measure.MeasureError as error:
-        print(f"not settled: {error}")
-        settle = (time[-1] - RAMP_END)
+    print(f"final_residue_mv = {residue * 1e3:.4f}")
+    if residue > abs(final) * TOLERANCE / 10:
+        raise measure.MeasureError(f"VREF still moves at the end of the run ({residue * 1e3:.3f} mV residue)")
+    settle = measure.settling_time(time, vref, final, TOLERANCE, RAMP_END)
     print(f"settle_us = {settle * 1e6:.3f}")
+    print(f"run_after_ramp_us = {(time[-1] - RAMP_END) * 1e6:.1f}")
 
 
 if __name__ == "__main__":

@@ -12,8 +12,8 @@ import measure  # noqa: E402
 import rawfile  # noqa: E402
 
 SKIP_PERIODS = 20
-WINDOW_PERIODS = 8
-STATIC_SETTLE = 25e-6
+WINDOW_PERIODS = 4
+STATIC_SETTLE = 8e-6
 
 
 def main():
