@@ -87,7 +87,9 @@ set num_threads=1
 option noinit
 set filetype=binary
 save v(vref) v(xdut.vraw) v(xdut.ph1) v(xdut.ph2) v(xdut.xanalog.gxa) v(xdut.xanalog.gya) v(xdut.s1) v(xdut.s2) v(xdut.sh) i(vdd) i(vpin)
-tran 5n 140u 0 20n
+* A maximum step of 15 ns: with 20 ns the slow corner stopped at a clock
+* edge with "timestep too small".
+tran 5n 140u 0 15n
 write tran.raw
 rusage all
 .endc

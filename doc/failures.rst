@@ -143,4 +143,8 @@ coarser than the 30 pA pin budget. What ran the phase logic for 60 µs was a
 clock source switching in 0.2 ns into a kit buffer, with no clock gate: the
 buffer still shapes the edge that the logic sees. The ``tran`` bench now
 stops the clock with the pulse count of its source instead of a gate, and
-both benches switch their sources in 0.2 ns.
+both benches switch their sources in 0.2 ns. With that, the ``tran`` bench
+still stopped once at the slow corner, at 123 µs, in the input stage of the
+clock buffer, and a second buffer behind it did not move the stop. A maximum
+step of 15 ns instead of 20 ns ran all three corners to the end with the same
+figures at tt to within 0.3 pA and 0.01 mV.
