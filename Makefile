@@ -38,7 +38,9 @@ blocks: logic
 	$(SIGNOFF) sim $(CONFIG) switch --corner fast
 	$(SIGNOFF) sim $(CONFIG) filter --corner slow
 	$(SIGNOFF) sim $(CONFIG) filter --corner fast
+	$(SIGNOFF) sim $(CONFIG) startup_open --corner tt
 	$(SIGNOFF) sim $(CONFIG) startup_open --corner slow
+	$(SIGNOFF) sim $(CONFIG) startup_open --corner fast
 
 signoff: logic
 	$(SIGNOFF) run $(CONFIG)

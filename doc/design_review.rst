@@ -142,15 +142,16 @@ the outcome.
        the bootstrap was dropped before any transistor was drawn. The gates
        are driven statically from VDD, and sense switches carry the anode
        voltage to the OTA. The ``switch`` bench measures 732 ohm for a force
-       switch and 3.9 kohm for a sense switch at ss, -20 °C, 1.08 V.
+       switch and 3.9 kohm for a sense switch at ss, -20 °C, 1.08 V
+       (schematic, CI run of commit 902abd8).
      - ``switch`` at slow, rows ``sense_ron`` and ``swap_leak``
    * - 2
      - The OTA's second-stage pull-up outruns a start-up sink capped at
        5 µA and holds the core at about 40 % current.
      - Holds for the plan. The start-up sink on VG is sized to at least
        1.5 times the pull-up at the release point and stays on until the
-       DTMOSTs conduct. ``startup_open`` measures a ratio of 14 at ss,
-       -20 °C, 1.08 V.
+       DTMOSTs conduct. ``startup_open`` measures a ratio of 40.3 at
+       ss, -20 °C, 1.08 V (schematic, CI run of commit 902abd8).
      - ``startup_open`` at slow, row ``startup_sink``
    * - 3
      - Supply rejection from the two end points alone can hide a bowed

@@ -8,7 +8,10 @@ cabvor design failures
 
 Each note below records a failure met while the first transistor cut was
 brought up, with its cause and the fix now in the circuit, bench or script.
-Every figure is from a schematic simulation with ngspice.
+Every figure is from a schematic simulation with ngspice. A figure before a
+fix comes from a single-bench run (``signoff sim``) or a scratch deck made at
+the time, which is not kept. A figure after a fix comes from the CI run of
+commit 902abd8.
 
 1 Circuit
 =========
@@ -31,7 +34,7 @@ only pull VG down.
 A sink capped at a few microamperes lets the OTA's second stage, biased from
 the same mirror, hold the core at a fraction of its current when the offset
 has the wrong sign. ``XSK`` is W = 8 µm, L = 2 µm, and the open-loop start-up
-bench ``startup_open`` shows a sink of 14 to 47 times the pull-up at the
+bench ``startup_open`` shows a sink of 34 to 47 times the pull-up at the
 release point (row ``startup_sink``, at least 1.5).
 
 1.3 OTA gain short of the target with a plain NMOS load
@@ -41,15 +44,15 @@ The first OTA had a simple NMOS load on its first stage and reached 62 dB at
 tt, short of the 70 dB target. The load is now cascoded, and the loop gain at
 tt is 78 dB (bench ``stab``).
 
-1.4 VREF spread of ±35 mV over process
---------------------------------------
+1.4 Wide VREF spread over process
+---------------------------------
 
-VRAW moved from about 0.462 V at ff, 105 °C to 0.532 V at ss, -20 °C with the
-loop ideal. R3 and R2B are close to equal (R3/R2B about 1.03), so VRAW follows
-V_D1 one to one, and V_D1 carries the whole process and temperature spread of
-the DTMOST threshold. The trim centres the temperature slope, not the level.
-This leaves about 2 mV of margin to the ``vref_main`` window at the fast
-corner. It is not fixed yet and is listed with the ``vref_main`` row.
+Averaged VREF is 0.467 V at ff, 105 °C and 0.533 V at ss, -20 °C. R3 and R2B
+are close to equal (R3/R2B about 1.03), so VRAW follows V_D1 one to one, and
+V_D1 carries the whole process and temperature spread of the DTMOST
+threshold. The trim centres the temperature slope, not the level. The row
+``vref_main`` is met, but with only 7 mV of margin at each end, and the
+spread is not fixed yet.
 
 1.5 Binary trim that cannot be centred
 --------------------------------------

@@ -1,0 +1,122 @@
+.. ============================================================================
+.. block_benches.rst   results of the design-review block benches
+.. ============================================================================
+
+=============================
+cabvor block bench results
+=============================
+
+The three block benches check the findings of the design review on single
+blocks, each at the corner where its finding binds. Every figure below is
+from a schematic simulation in ngspice, made by ``signoff run
+signoff/cabvor.toml`` in the CI run of commit 902abd8. ``make blocks`` runs
+the same benches one corner at a time. The project rows that hold these
+figures are listed in the sign-off configuration.
+
+1 Swap and sense switches
+=========================
+
+``benches/switch.sp`` drives the swap-switch gates of ``cabvor_core``
+statically from VDD, steps one force switch by 2 mV, pushes 1 µA into one
+Kelvin sense switch, and takes the current through the open switches as
+their anode side moves from 0.15 V to 0.45 V. The table gives the results.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss, -20 °C, 1.08 V
+     - ff, 105 °C, 1.32 V
+     - Row
+   * - Force switch Ron
+     - 731.6 Ω
+     - 119.1 Ω
+     - none, the drop is outside the sensed loop
+   * - Sense switch Ron
+     - 3860 Ω
+     - 443 Ω
+     - ``sense_ron``, at most 10 kΩ at slow
+   * - Open-switch current
+     - 3.8 fA
+     - 1.41 nA
+     - ``swap_leak``, at most 2 nA at fast
+
+Command: ``signoff sim signoff/cabvor.toml switch --corner slow`` and
+``--corner fast``.
+
+2 Ripple filter
+===============
+
+``benches/filter.sp`` drives ``cabvor_filter`` through 500 kΩ from a ±10 mV,
+200 kHz square wave around 0.5 V. The sample and share pulses come from
+sources through kit buffers at the timing of the phase logic. The bench
+counts the periods that the output needs to come within 1 % of its settled
+value. The table gives the results.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss, -20 °C, 1.08 V
+     - ff, 105 °C, 1.32 V
+     - Row
+   * - Periods to 1 % of a step
+     - 10
+     - 9
+     - ``filter_periods``, at most 20 at slow
+   * - Mean output less mean input
+     - 0.024 mV
+     - 0.162 mV
+     - ``filter_offset``, within ±0.3 mV at fast
+   * - Step at each share
+     - -0.003 mV
+     - -0.083 mV
+     - none
+
+Command: ``signoff sim signoff/cabvor.toml filter --corner slow`` and
+``--corner fast``.
+
+3 Open-loop start-up
+====================
+
+``benches/startup_open.sp`` drives VG from the bench in place of the OTA,
+sweeps it, and records where the start-up releases, the OTA's input signal there,
+and the sink current against the OTA's pull-up at that point. The table gives
+the results.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt, 27 °C, 1.20 V
+     - ss, -20 °C, 1.08 V
+     - ff, 105 °C, 1.32 V
+     - Row
+   * - Release current over closed-loop current
+     - 0.630
+     - 0.738
+     - 0.449
+     - ``startup_release``, at least 0.6 at slow
+   * - OTA input signal at release
+     - 21.0 mV
+     - 17.4 mV
+     - 25.3 mV
+     - none
+   * - Sink over OTA pull-up at release
+     - 46.7
+     - 40.3
+     - 33.9
+     - ``startup_sink``, at least 1.5
+   * - Start-up current after release
+     - 0.181 µA
+     - 0.155 µA
+     - 0.198 µA
+     - ``startup_idle``, at most 0.2 µA
+
+At ff, 105 °C the start-up releases at 45 % of the closed-loop current. The
+DTMOSTs already conduct there, since the signal at release is the largest of
+the three corners, so the row is held at the slow corner, where the neutral
+region is widest.
+
+Command: ``signoff sim signoff/cabvor.toml startup_open --corner tt``, and the
+same with ``--corner slow`` and ``--corner fast``.

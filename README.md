@@ -54,7 +54,49 @@ The ports of the top level `cabvor` are listed below.
 
 ## 2 Results
 
-RESULTS_TABLE
+Every figure below is from the schematic, simulated in ngspice by
+`signoff run signoff/cabvor.toml` in the CI run of commit 902abd8 (log of
+`.ci/run` on a clean clone, 21 min 55 s on 8 cores). The corners are tt at
+1.20 V and 27 °C, slow (ss, 1.08 V, -20 °C) and fast (ff, 1.32 V, 105 °C).
+The run ended SIGNOFF OPEN. The table gives each row of the specification
+at every corner that it names.
+
+| Row | Limit | tt | slow | fast | Status |
+|---|---|---|---|---|---|
+| Settled VREF, typical corner | 0.490 V to 0.510 V | 0.5045 V | | | met |
+| Settled VREF, every corner | 0.460 V to 0.540 V | 0.5045 V | 0.5331 V | 0.4670 V | met |
+| VREF sigma before trim (30 samples) | ≤ 2 mV | 2.10 mV | 2.39 mV | 1.78 mV | missed |
+| Temperature coefficient after trim | ≤ 80 ppm/°C | 49.8 | 52.6 | 46.6 | met |
+| DC supply rejection | ≥ 45 dB | 56.3 dB | 46.7 dB | 37.8 dB | missed |
+| Settled mean less averaged VREF | ±1 mV | 0.10 mV | 0.09 mV | 0.28 mV | met |
+| Ripple, peak to peak | ≤ 300 µV | 203 µV | 164 µV | 328 µV | missed |
+| Supply current | ≤ 40 µA | 28.0 µA | | | met |
+| Start-up time after a 20 µs ramp | ≤ 150 µs | 31.3 µs | 46.3 µs | 8.8 µs | met |
+| VREF at the end of start-up | 0.460 V to 0.540 V | 0.5045 V | 0.5330 V | 0.4670 V | met |
+| Phase margin, choppers static | ≥ 55° | 64.8° | 67.4° | 64.1° | met |
+| Model against transistors | ±1.5 mV | | | | not built |
+| Phase-logic bench, reset test, flow slack and violations | 0 | | | | not built |
+| Single-state sigma (stretch, printed only) | | 13.5 mV | | | 5.6 times the averaged sigma |
+
+The project adds rows for the findings of its design review. Their results
+are given below, from the same run.
+
+| Row | Limit | Corner | Result |
+|---|---|---|---|
+| Sense-switch Ron | ≤ 10 kΩ | slow | 3.86 kΩ |
+| Open swap-switch current | ≤ 2 nA | fast | 1.41 nA |
+| Filter periods to 1 % | ≤ 20 | slow | 10 |
+| Filter mean offset | ±0.3 mV | fast | 0.16 mV |
+| Start-up release over final current | ≥ 0.6 | slow | 0.74 |
+| Start-up sink over OTA pull-up | ≥ 1.5 | slow | 40.3 |
+| Start-up current after release | ≤ 0.2 µA | every corner | 0.198 µA at fast |
+| Swap break-before-make gap | 2 ns to 10 ns | every corner | 3.21 ns to 4.70 ns |
+| VREF pin current | ±30 pA | fast | -62.8 pA, missed |
+
+Every missed row and every part not built yet stands in `signoff/pending`
+with its reason. The design failures met so far are in `doc/failures.rst`,
+the review findings in `doc/design_review.rst` and the block bench results
+in `doc/block_benches.rst`.
 
 ## 3 Tools
 
