@@ -10,6 +10,22 @@ import measure
 import rawfile
 
 CASES = Path(__file__).resolve().parent / "cases"
+NAMES = ("square_binary.raw", "square_ascii.raw", "truncated_binary.raw", "truncated_ascii.raw")
+
+
+# The raw-file cases are written by their generator on every run and are not
+# kept in the repository.
+@pytest.fixture(scope="module", autouse=True)
+def written_cases():
+    import importlib.util
+    spec = importlib.util.spec_from_file_location("make_cases", CASES / "make_cases.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    for name in NAMES:
+        (CASES / name).unlink(missing_ok=True)
+    module.main()
+    for name in NAMES:
+        assert (CASES / name).is_file(), f"make_cases.py did not write {name}"
 
 
 @pytest.mark.parametrize("name", ["square_binary.raw", "square_ascii.raw"])
@@ -41,14 +57,3 @@ def test_missing_vector_is_named():
     plot = rawfile.last_plot(CASES / "square_ascii.raw")
     with pytest.raises(rawfile.RawFileError, match="v\\(vraw\\)"):
         plot["v(vraw)"]
-
-
-def test_cases_match_their_generator(tmp_path):
-    import importlib.util
-    spec = importlib.util.spec_from_file_location("make_cases", CASES / "make_cases.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    module.HERE = tmp_path
-    module.main()
-    for made in tmp_path.iterdir():
-        assert made.read_bytes() == (CASES / made.name).read_bytes(), made.name
