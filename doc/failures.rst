@@ -8,10 +8,9 @@ cabvor design failures
 
 Each note below records a failure met while the first transistor cut was
 brought up, with its cause and the fix now in the circuit, bench or script.
-Every figure is from a schematic simulation with ngspice. A figure before a
-fix comes from a single-bench run (``signoff sim``) or a scratch deck made at
-the time, which is not kept. A figure after a fix comes from the CI run of
-commit 902abd8.
+Every figure is from a schematic simulation with ngspice. A figure comes
+from a single-bench run (``signoff sim``) or a scratch deck made at the
+time, which is not kept, unless the note names the CI run of commit 902abd8.
 
 1 Circuit
 =========
@@ -35,19 +34,21 @@ A sink capped at a few microamperes lets the OTA's second stage, biased from
 the same mirror, hold the core at a fraction of its current when the offset
 has the wrong sign. ``XSK`` is W = 8 µm, L = 2 µm, and the open-loop start-up
 bench ``startup_open`` shows a sink of 34 to 47 times the pull-up at the
-release point (row ``startup_sink``, at least 1.5).
+release point in the CI run of commit 902abd8 (row ``startup_sink``, at
+least 1.5).
 
 1.3 OTA gain short of the target with a plain NMOS load
 --------------------------------------------------------
 
 The first OTA had a simple NMOS load on its first stage and reached 62 dB at
 tt, short of the 70 dB target. The load is now cascoded, and the loop gain at
-tt is 78 dB (bench ``stab``).
+tt is 78 dB (bench ``stab``, CI run of commit 902abd8).
 
 1.4 Wide VREF spread over process
 ---------------------------------
 
-Averaged VREF is 0.467 V at ff, 105 °C and 0.533 V at ss, -20 °C. R3 and R2B
+Settled VREF is 0.467 V at ff, 105 °C and 0.533 V at ss, -20 °C in the CI
+run of commit 902abd8. R3 and R2B
 are close to equal (R3/R2B about 1.03), so VRAW follows V_D1 one to one, and
 V_D1 carries the whole process and temperature spread of the DTMOST
 threshold. The trim centres the temperature slope, not the level. The row
@@ -61,7 +62,7 @@ R1 is R_S in series with R_P in parallel with six binary branches. Code 0
 gives +15.6 % and code 63 gives -5.1 % of R1 around code 32, because parallel
 conductances add and the resistance does not move linearly with code. The
 trim range is therefore lopsided. The trim search still finds its best code
-inside the range at tt (code 25). A segmented or series trim would centre it,
+inside the range at tt (code 25, CI run of commit 902abd8). A segmented or series trim would centre it,
 and is left for the next revision of the core.
 
 1.6 Sense switches too resistive at the slow corner
@@ -69,8 +70,38 @@ and is left for the next revision of the core.
 
 The Kelvin sense switches were first W = 1 µm, L = 0.13 µm and measured
 19.5 kΩ at ss, -20 °C, 1.08 V, against the 10 kΩ row ``sense_ron``. They are
-now W = 3 µm and measure 3.9 kΩ there. They carry no DC current, so their
+now W = 3 µm and measure 3.9 kΩ there (CI run of commit 902abd8). They carry no DC current, so their
 added anode charge is the only cost.
+
+1.7 Rows still missed
+---------------------
+
+Four rows miss their limits in the CI run of commit 902abd8 and have no fix
+yet. Each stands in the pending list with its best figure.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Worst figure
+     - Cause as far as known
+   * - ``vref_sigma``
+     - 2.39 mV at slow, 2.10 mV at tt
+     - The mirror units run at about 0.13 V overdrive, half the planned
+       0.3 V, so their threshold mismatch reaches the VRAW to branch B ratio
+       almost undiluted.
+   * - ``psr_dc``
+     - 37.8 dB at fast
+     - Averaged VREF falls by 3.1 mV from 1.08 V to 1.32 V at ff, 105 °C,
+       faster towards the top of the range. The cause is not found yet.
+   * - ``chop_ripple``
+     - 327.9 µV at fast
+     - Not analysed yet.
+   * - ``vref_pin_current``
+     - -62.8 pA at fast
+     - Most of it is the gate current of the load PMOS, whose source the
+       bench holds at 1.0 V, above the tail of a real input pair at that
+       corner.
 
 2 Benches
 =========
@@ -82,7 +113,8 @@ The first load PMOS had its source, drain and body at VDD. At ff, 105 °C its
 gate drew 317 pA from VREF, ten times the 30 pA budget of the held output. An
 error amplifier's input device sits about one gate-source voltage below its
 tail, so every bench now biases the load's source, drain and body at 1.0 V,
-where the gate draws 55 pA at the same corner.
+where the gate draws about 55 pA at the same corner. That is still above
+the budget, and the pin current stays on the list of rows missed (1.7).
 
 2.2 Stand-in DTMOST was not exponential
 ---------------------------------------
@@ -151,3 +183,25 @@ still stopped once at the slow corner, at 123 µs, in the input stage of the
 clock buffer, and a second buffer behind it did not move the stop. A maximum
 step of 15 ns instead of 20 ns ran all three corners to the end with the same
 figures at tt to within 0.3 pA and 0.01 mV.
+
+2.8 Start-up time from a run that never settled
+-----------------------------------------------
+
+The first start-up post-processing printed the length of the run as the
+settling time when VREF never entered its band, so a run shorter than 150 µs
+would have met ``startup_time`` without settling. It also took the final
+value from the last 5 µs whether or not VREF was still moving. The script
+now gives no figure when the run ends outside the band, or when the change
+between the last two chop periods, scaled by the filter's worst shrink ratio
+of 0.75 a period, leaves more than a tenth of the band to go. The row then
+fails as not measured.
+
+2.9 Leakage at the slow corner taken for a unit error
+-----------------------------------------------------
+
+At the slow corner the open swap switches leak 3.8 fA, which the ``switch``
+bench prints as 3.8e-6 nA. ``signoff`` took so small a value for a figure
+printed without its unit's prefix and gave ``swap_leak`` no value there. The
+bench entry now names ``leak_na`` under ``as_printed``, so the figure is
+taken as printed.
+
