@@ -35,10 +35,11 @@ XBS2  S2    S2IN VDDL VSS sg13g2_buf_1
 * ----------------------------------------------------------------------------
 XDUT  VDD VSS IN OUT S1 S2 SH cabvor_filter
 CLOAD OUT   0  2p
-* The load is the input device of a p-input error amplifier, whose tail
-* sits about one gate-source voltage above VREF.
-VTAIL VTAIL 0 1.0
-XLOAD VTAIL OUT VTAIL VTAIL sg13_lv_pmos w=4u l=1u
+* The load is one input device of a p-input error amplifier. Its source and
+* body are fed by half of a 2 uA tail, so they sit one source-gate voltage
+* above its gate, as in the next stage.
+ITAIL 0     VTAIL 1u
+XLOAD VSS   OUT VTAIL VTAIL sg13_lv_pmos w=4u l=1u
 
 .ic v(OUT)=0 v(XDUT.N1)=0 v(XDUT.N2)=0
 
