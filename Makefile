@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 CONFIG  := signoff/cabvor.toml
 PHASE   := build/phase/cabvor_phase.spice
 
-.PHONY: all logic sim mc trim blocks slow-ramps test signoff clean
+.PHONY: all logic sim mc trim blocks startup-cases test signoff clean
 
 all: logic test
 
@@ -41,6 +41,14 @@ blocks: logic
 	$(SIGNOFF) sim $(CONFIG) startup_open --corner tt
 	$(SIGNOFF) sim $(CONFIG) startup_open --corner slow
 	$(SIGNOFF) sim $(CONFIG) startup_open --corner fast
+
+# Start-up cases too long for CI, each at the slow corner on the sampled dies
+# of the start-up rows: a 1 ms ramp, RST_N held low until 80 us, and the clock
+# stopped until 80 us, the last two after a 20 us ramp.
+startup-cases: logic
+	$(SIGNOFF) sim $(CONFIG) startup --corner slow --samples 2 --at tramp=1m --out build/signoff/startup_ramp_1ms
+	$(SIGNOFF) sim $(CONFIG) startup --corner slow --samples 2 --at trst=80u --out build/signoff/startup_reset_late
+	$(SIGNOFF) sim $(CONFIG) startup --corner slow --samples 2 --at tclk=80u --out build/signoff/startup_clock_late
 
 signoff: logic
 	$(SIGNOFF) run $(CONFIG)

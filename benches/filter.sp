@@ -66,6 +66,7 @@ end
 meas tran v_final avg v(out) from=146u to=151u
 meas tran v_before find v(out) at=146.6u
 meas tran v_after find v(out) at=147.3u
+meas tran v_ripple pp v(out) from=146u to=151u
 
 let tolerance = 0.01*abs(v_final)
 let last_out  = -1
@@ -79,9 +80,11 @@ end
 let periods_to_1pct = last_out + 1
 let mean_offset_mv  = 1000*(v_final - 0.50)
 let share_step_mv   = 1000*(v_after - v_before)
+let ripple_uv       = 1e6*v_ripple
 echo "periods_to_1pct = $&periods_to_1pct"
 echo "mean_offset_mv = $&mean_offset_mv"
 echo "share_step_mv = $&share_step_mv"
+echo "ripple_uv = $&ripple_uv"
 rusage all
 .endc
 

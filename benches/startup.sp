@@ -1,13 +1,18 @@
 cabvor startup: supply ramp from zero with the clock running
 * ============================================================================
-* startup.sp   20 us supply ramp, 200 us run
+* startup.sp   supply ramp from zero, then 110 us of chopping
 * ============================================================================
 
 .include cells/cabvor_analog.spice
 .include cells/cabvor.spice
 
+* The ramp time, the release of RST_N and the first clock edge are parameters,
+* so the slow-ramp, late-reset and late-clock cases run the same deck.
 .param tramp = 20u
+.param trst  = 0
+.param tclk  = 0
 .param code  = 32
+.csparam tstop = {max(tramp, max(trst, tclk)) + 110u}
 .param b0 = {floor(code/1)  - 2*floor(code/2)}
 .param b1 = {floor(code/2)  - 2*floor(code/4)}
 .param b2 = {floor(code/4)  - 2*floor(code/8)}
@@ -28,9 +33,10 @@ VSS   VSS   0  0
 * from an always-on domain would. It switches in 0.2 ns and the kit buffer
 * shapes the edge, since slower source edges stopped ngspice at a clock
 * edge with "timestep too small".
-VCLK   CLKRAW 0 PULSE(0 {vdd} 0.625u 0.2n 0.2n 0.6248u 1.25u)
+VCLK   CLKRAW 0 PULSE(0 {vdd} {tclk+0.625u} 0.2n 0.2n 0.6248u 1.25u)
+VRST   RSTRAW 0 PWL(0 0 {trst+0.1n} 0 {trst+0.3n} {vdd})
 XBCLK  CLK  CLKRAW VDD VSS sg13g2_buf_1
-XBRST  RST_N VDD VDD VSS sg13g2_buf_1
+XBRST  RST_N RSTRAW VDD VSS sg13g2_buf_1
 EC0 C0 0 VDD 0 {b0}
 EC1 C1 0 VDD 0 {b1}
 EC2 C2 0 VDD 0 {b2}
@@ -62,7 +68,7 @@ set num_threads=1
 option noinit
 set filetype=binary
 save v(vref) v(vdd)
-tran 5n 130u 0 20n
+tran 5n $&tstop 0 20n
 write startup.raw
 rusage all
 .endc

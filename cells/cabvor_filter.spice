@@ -27,12 +27,21 @@ XC2    N2   VSS     cap_cmim     w=32u   l=32u        $ as XC1
 * ----------------------------------------------------------------------------
 * Share switches and hold capacitor
 * ----------------------------------------------------------------------------
-XMH1   N1   SH  OUT VSS sg13_lv_nmos w=0.15u l=0.3u   $ as XMS1
-XMH2   N2   SH  OUT VSS sg13_lv_nmos w=0.15u l=0.3u   $ as XMS1
-XMDH1  N1   SHB N1  VSS sg13_lv_nmos w=0.15u l=0.15u  $ half-size dummy on the N1 side of XMH1
-XMDH2  N2   SHB N2  VSS sg13_lv_nmos w=0.15u l=0.15u  $ half-size dummy on the N2 side of XMH2
-XMDO1  OUT  SHB OUT VSS sg13_lv_nmos w=0.15u l=0.15u  $ half-size dummy on the OUT side of XMH1
-XMDO2  OUT  SHB OUT VSS sg13_lv_nmos w=0.15u l=0.15u  $ half-size dummy on the OUT side of XMH2
-XCH    OUT  VSS     cap_cmim     w=26u   l=26u        $ 1.02 pF, period factor 0.62 at ss with the 2 pF load
+XMH1   N1   SH  HOLD VSS sg13_lv_nmos w=0.15u l=0.3u  $ as XMS1
+XMH2   N2   SH  HOLD VSS sg13_lv_nmos w=0.15u l=0.3u  $ as XMS1
+XMDH1  N1   SHB N1   VSS sg13_lv_nmos w=0.15u l=0.15u $ half-size dummy on the N1 side of XMH1
+XMDH2  N2   SHB N2   VSS sg13_lv_nmos w=0.15u l=0.15u $ half-size dummy on the N2 side of XMH2
+XMDO1  HOLD SHB HOLD VSS sg13_lv_nmos w=0.15u l=0.15u $ half-size dummy on the HOLD side of XMH1
+XMDO2  HOLD SHB HOLD VSS sg13_lv_nmos w=0.15u l=0.15u $ half-size dummy on the HOLD side of XMH2
+XCH    HOLD VSS      cap_cmim     w=26u   l=26u       $ 1.02 pF, period factor 0.62 at ss with the 2 pF load
+
+* ----------------------------------------------------------------------------
+* Output resistor
+* ----------------------------------------------------------------------------
+* SHB lags SH by one inverter, so each share edge leaves a spike of about
+* 0.2 mV and 0.1 ns on the hold node before the dummies take the charge back.
+* With the 2 pF load this resistor is a 200 ns low-pass, which removes the
+* spike, and it still settles the load within the 625 ns share slot.
+XRO    HOLD OUT VSS  rppd         w=1u    l=384u      $ about 100 kohm
 
 .ends cabvor_filter

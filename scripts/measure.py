@@ -104,6 +104,22 @@ def settling_time(times, values, final, tolerance, start):
     return max(entry, start) - start
 
 
+def residue(times, values, starts, first, periods, shrink):
+    """Error left in the mean of periods first .. first+periods, for an error that shrinks geometrically.
+
+    The mean of the same number of periods just before is compared with it. An error that
+    shrinks by the factor shrink each period leaves shrink**n / (1 - shrink**n) of that change.
+    """
+    if not 0 < shrink < 1:
+        raise MeasureError("the shrink factor lies between 0 and 1")
+    if periods < 1 or first < periods or first + periods >= len(starts):
+        raise MeasureError(f"periods {first - periods} to {first + periods} are not all inside the run")
+    window = mean(times, values, starts[first], starts[first + periods])
+    before = mean(times, values, starts[first - periods], starts[first])
+    factor = shrink ** periods
+    return abs(window - before) * factor / (1 - factor)
+
+
 # ----------------------------------------------------------------------------
 # Trim by the box method
 # ----------------------------------------------------------------------------

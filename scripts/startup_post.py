@@ -17,7 +17,6 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
 import rawfile  # noqa: E402
 
-RAMP_END = 20e-6
 PERIOD = 5e-6
 TOLERANCE = 0.01
 SHRINK = 0.75
@@ -26,8 +25,9 @@ SHRINK = 0.75
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     plot = rawfile.last_plot(folder / "startup.raw")
-    time, vref = plot["time"], plot["v(vref)"]
-    if time[-1] < RAMP_END + 4 * PERIOD:
+    time, vref, supply = plot["time"], plot["v(vref)"], plot["v(vdd)"]
+    ramp_end = next(t for t, v in zip(time, supply) if v >= 0.999 * max(supply))
+    if time[-1] < ramp_end + 4 * PERIOD:
         raise measure.MeasureError(f"the run ends at {time[-1] * 1e6:.1f} us, too short")
 
     final = measure.mean(time, vref, time[-1] - PERIOD, time[-1])
@@ -37,9 +37,10 @@ def main():
     print(f"final_residue_mv = {residue * 1e3:.4f}")
     if residue > abs(final) * TOLERANCE / 10:
         raise measure.MeasureError(f"VREF still moves at the end of the run ({residue * 1e3:.3f} mV residue)")
-    settle = measure.settling_time(time, vref, final, TOLERANCE, RAMP_END)
+    settle = measure.settling_time(time, vref, final, TOLERANCE, ramp_end)
     print(f"settle_us = {settle * 1e6:.3f}")
-    print(f"run_after_ramp_us = {(time[-1] - RAMP_END) * 1e6:.1f}")
+    print(f"ramp_us = {ramp_end * 1e6:.2f}")
+    print(f"run_after_ramp_us = {(time[-1] - ramp_end) * 1e6:.1f}")
 
 
 if __name__ == "__main__":

@@ -14,6 +14,8 @@ import rawfile  # noqa: E402
 SKIP_PERIODS = 20
 WINDOW_PERIODS = 4
 STATIC_SETTLE = 8e-6
+SHRINK = 0.75
+TRACK_LEAD = 20e-9
 
 
 def main():
@@ -46,14 +48,18 @@ def main():
     current = -measure.mean(time, plot["i(vdd)"], begin, end)
     pin = measure.mean(time, plot["i(vpin)"], begin, end)
 
-    # VRAW where each tracking window closes, against its static value
+    # The window's mean against the periods before it, with the filter's worst shrink
+    residue = measure.residue(time, vref, starts, SKIP_PERIODS, WINDOW_PERIODS, SHRINK)
+
+    # VRAW just before each tracking window closes, against its static value. On
+    # the edge itself VRAW carries the kick of the sample switch.
     s1, s2 = plot["v(xdut.s1)"], plot["v(xdut.s2)"]
     ends1 = [t for t in measure.crossings(time, s1, level, rising=False) if begin <= t <= end]
     ends2 = [t for t in measure.crossings(time, s2, level, rising=False) if begin <= t <= end]
     if not ends1 or not ends2:
         raise measure.MeasureError("no tracking window closed inside the measuring window")
-    track1 = sum(measure.value_at(time, vraw, t) for t in ends1) / len(ends1)
-    track2 = sum(measure.value_at(time, vraw, t) for t in ends2) / len(ends2)
+    track1 = sum(measure.value_at(time, vraw, t - TRACK_LEAD) for t in ends1) / len(ends1)
+    track2 = sum(measure.value_at(time, vraw, t - TRACK_LEAD) for t in ends2) / len(ends2)
 
     gaps = measure.dead_times(time, plot["v(xdut.xanalog.gxa)"], plot["v(xdut.xanalog.gya)"], level)
     gaps = [gap for gap in gaps if abs(gap) < 100e-9]
@@ -69,6 +75,7 @@ def main():
     print(f"dead_min_ns = {min(gaps) * 1e9:.3f}")
     print(f"dead_max_ns = {max(gaps) * 1e9:.3f}")
     print(f"ipin_pa = {pin * 1e12:.3f}")
+    print(f"settle_residue_uv = {residue * 1e6:.3f}")
     print(f"vref_mean = {vref_mean:.6f}")
     print(f"mean_offset_mv = {(vref_mean - reference) * 1e3:.4f}")
     print(f"ripple_uv = {ripple * 1e6:.2f}")

@@ -111,6 +111,36 @@ def test_settling_never_reached_fails():
         measure.settling_time(times, [0.0, 0.2, 0.4], 0.5, 0.01, 0.0)
 
 
+def decaying_steps(error, shrink, periods=12, period=5e-6, final=0.5, points=50):
+    times, values = [], []
+    for index in range(periods):
+        for step in range(points):
+            times.append((index + step / points) * period)
+            values.append(final + error * shrink ** index)
+    times.append(periods * period)
+    values.append(final + error * shrink ** periods)
+    return times, values, [index * period for index in range(periods + 1)]
+
+
+@pytest.mark.parametrize("error", [25e-3, -25e-3])
+def test_residue_of_a_geometric_decay(error):
+    shrink, first, periods = 0.75, 6, 4
+    times, values, starts = decaying_steps(error, shrink)
+    expected = abs(error) * shrink ** first * sum(shrink ** k for k in range(periods)) / periods
+    assert measure.residue(times, values, starts, first, periods, shrink) == pytest.approx(expected, rel=5e-3)
+    assert measure.residue(times, values, starts, first, periods, 0.5) < expected / 2
+
+
+def test_residue_needs_whole_periods_and_a_shrink():
+    times, values, starts = decaying_steps(1e-3, 0.75)
+    with pytest.raises(MeasureError):
+        measure.residue(times, values, starts, 3, 4, 0.75)
+    with pytest.raises(MeasureError):
+        measure.residue(times, values, starts, 9, 4, 0.75)
+    with pytest.raises(MeasureError):
+        measure.residue(times, values, starts, 6, 4, 1.0)
+
+
 def test_dead_time_and_overlap():
     period, gap, edge = 5e-6, 5e-9, 0.1e-9
     times = [0.0, 2.5e-6 - edge, 2.5e-6, 2.5e-6 + gap, 2.5e-6 + gap + edge, period - edge, period, period + gap, period + gap + edge, 6e-6]
