@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 CONFIG  := signoff/cabvor.toml
 PHASE   := build/phase/cabvor_phase.spice
 
-.PHONY: all logic sim mc trim blocks startup-cases test signoff clean
+.PHONY: all logic sim mc trim blocks crossings startup-cases test signoff clean
 
 all: logic test
 
@@ -41,6 +41,13 @@ blocks: logic
 	$(SIGNOFF) sim $(CONFIG) startup_open --corner tt
 	$(SIGNOFF) sim $(CONFIG) startup_open --corner slow
 	$(SIGNOFF) sim $(CONFIG) startup_open --corner fast
+
+# Shortest block benches at the crossings of the process, supply, temperature
+# and passive ranges
+CROSSINGS := slow_hot,fast_cold_low,fast_hot_low,slow_fast_passives,fast_slow_passives
+
+crossings: logic
+	$(SIGNOFF) sim benches/crossings.toml switch filter startup_open stab dc --corner $(CROSSINGS) --samples 0 --out build/signoff/crossings
 
 # Start-up cases too long for CI, each at the slow corner on the sampled dies
 # of the start-up rows: a 1 ms ramp, RST_N held low until 80 us, and the clock
