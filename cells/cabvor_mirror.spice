@@ -1,72 +1,58 @@
 * ============================================================================
-* cabvor_mirror.spice   PMOS unit current sources on one gate
+* cabvor_mirror.spice   degenerated PMOS unit current sources on one gate
 * ============================================================================
 
+* ----------------------------------------------------------------------------
+* Unit source, 0.5 uA
+* ----------------------------------------------------------------------------
+* The channel alone runs near weak inversion, where its threshold mismatch
+* passes almost undiluted into the current. The source resistor divides
+* that term by 1 + gm*RS, about 2.8, and puts no more gate area on VG.
+* The resistor sits over the n-well at VDD, since the block has no VSS pin.
+.subckt cabvor_mirror_unit VDD VG D
+XRS   VDD  S    VDD       rppd         w=1u  l=1000u    $ about 260 kohm, 0.13 V; 1 um wide, so it adds only about 0.04 % to the unit current
+XMS   MID  VG   S    VDD  sg13_lv_pmos w=8u  l=7.5u     $ W >= 8 um against the width draw, two halves as the model stops at L = 10 um
+XMD   D    VG   MID  VDD  sg13_lv_pmos w=8u  l=7.5u     $ drain half of the unit
+XCWS  S    VDD  cparasitic c=3f                         $ strap from the resistor to the source
+.ends cabvor_mirror_unit
+
+* ----------------------------------------------------------------------------
+* Mirror
+* ----------------------------------------------------------------------------
 .subckt cabvor_mirror VDD VG IA IB IRAW IBIAS
 
-* Each unit is two separate instances in series, because the model holds only
-* up to L = 10 um. No unit shares an instance with another, so every unit
-* draws its own mismatch, as the layout will.
+* Every unit is a separate instance, so every unit draws its own mismatch,
+* as the layout will.
 
-* ----------------------------------------------------------------------------
-* Branch A, 16 units for 8 uA
-* ----------------------------------------------------------------------------
-XMA01S  a01   VG VDD   VDD sg13_lv_pmos w=8u l=7.5u   $ 8u x 2 x 7.5u = 120 um2 unit, W >= 8 um against the width draw
-XMA01D  IA    VG a01   VDD sg13_lv_pmos w=8u l=7.5u   $ drain half of the unit
-XMA02S  a02   VG VDD   VDD sg13_lv_pmos w=8u l=7.5u
-XMA02D  IA    VG a02   VDD sg13_lv_pmos w=8u l=7.5u
-XMA03S  a03   VG VDD   VDD sg13_lv_pmos w=8u l=7.5u
-XMA03D  IA    VG a03   VDD sg13_lv_pmos w=8u l=7.5u
-XMA04S  a04   VG VDD   VDD sg13_lv_pmos w=8u l=7.5u
-XMA04D  IA    VG a04   VDD sg13_lv_pmos w=8u l=7.5u
-XMA05S  a05   VG VDD   VDD sg13_lv_pmos w=8u l=7.5u
-XMA05D  IA    VG a05   VDD sg13_lv_pmos w=8u l=7.5u
-XMA06S  a06   VG VDD   VDD sg13_lv_pmos w=8u l=7.5u
-XMA06D  IA    VG a06   VDD sg13_lv_pmos w=8u l=7.5u
-XMA07S  a07   VG VDD   VDD sg13_lv_pmos w=8u l=7.5u
-XMA07D  IA    VG a07   VDD sg13_lv_pmos w=8u l=7.5u
-XMA08S  a08   VG VDD   VDD sg13_lv_pmos w=8u l=7.5u
-XMA08D  IA    VG a08   VDD sg13_lv_pmos w=8u l=7.5u
-XMA09S  a09   VG VDD   VDD sg13_lv_pmos w=8u l=7.5u
-XMA09D  IA    VG a09   VDD sg13_lv_pmos w=8u l=7.5u
-XMA10S  a10   VG VDD   VDD sg13_lv_pmos w=8u l=7.5u
-XMA10D  IA    VG a10   VDD sg13_lv_pmos w=8u l=7.5u
-XMA11S  a11   VG VDD   VDD sg13_lv_pmos w=8u l=7.5u
-XMA11D  IA    VG a11   VDD sg13_lv_pmos w=8u l=7.5u
-XMA12S  a12   VG VDD   VDD sg13_lv_pmos w=8u l=7.5u
-XMA12D  IA    VG a12   VDD sg13_lv_pmos w=8u l=7.5u
-XMA13S  a13   VG VDD   VDD sg13_lv_pmos w=8u l=7.5u
-XMA13D  IA    VG a13   VDD sg13_lv_pmos w=8u l=7.5u
-XMA14S  a14   VG VDD   VDD sg13_lv_pmos w=8u l=7.5u
-XMA14D  IA    VG a14   VDD sg13_lv_pmos w=8u l=7.5u
-XMA15S  a15   VG VDD   VDD sg13_lv_pmos w=8u l=7.5u
-XMA15D  IA    VG a15   VDD sg13_lv_pmos w=8u l=7.5u
-XMA16S  a16   VG VDD   VDD sg13_lv_pmos w=8u l=7.5u
-XMA16D  IA    VG a16   VDD sg13_lv_pmos w=8u l=7.5u
+* branch A, 16 units for 8 uA
+XA01  VDD VG IA    cabvor_mirror_unit
+XA02  VDD VG IA    cabvor_mirror_unit
+XA03  VDD VG IA    cabvor_mirror_unit
+XA04  VDD VG IA    cabvor_mirror_unit
+XA05  VDD VG IA    cabvor_mirror_unit
+XA06  VDD VG IA    cabvor_mirror_unit
+XA07  VDD VG IA    cabvor_mirror_unit
+XA08  VDD VG IA    cabvor_mirror_unit
+XA09  VDD VG IA    cabvor_mirror_unit
+XA10  VDD VG IA    cabvor_mirror_unit
+XA11  VDD VG IA    cabvor_mirror_unit
+XA12  VDD VG IA    cabvor_mirror_unit
+XA13  VDD VG IA    cabvor_mirror_unit
+XA14  VDD VG IA    cabvor_mirror_unit
+XA15  VDD VG IA    cabvor_mirror_unit
+XA16  VDD VG IA    cabvor_mirror_unit
 
-* ----------------------------------------------------------------------------
-* Branch B, 2 units for 1 uA
-* ----------------------------------------------------------------------------
-XMB01S  b01   VG VDD   VDD sg13_lv_pmos w=8u l=7.5u
-XMB01D  IB    VG b01   VDD sg13_lv_pmos w=8u l=7.5u
-XMB02S  b02   VG VDD   VDD sg13_lv_pmos w=8u l=7.5u
-XMB02D  IB    VG b02   VDD sg13_lv_pmos w=8u l=7.5u
+* branch B, 2 units for 1 uA
+XB01  VDD VG IB    cabvor_mirror_unit
+XB02  VDD VG IB    cabvor_mirror_unit
 
-* ----------------------------------------------------------------------------
 * R3 branch, 2 units as branch B
-* ----------------------------------------------------------------------------
-XMR01S  r01   VG VDD   VDD sg13_lv_pmos w=8u l=7.5u
-XMR01D  IRAW  VG r01   VDD sg13_lv_pmos w=8u l=7.5u
-XMR02S  r02   VG VDD   VDD sg13_lv_pmos w=8u l=7.5u
-XMR02D  IRAW  VG r02   VDD sg13_lv_pmos w=8u l=7.5u
+XR01  VDD VG IRAW  cabvor_mirror_unit
+XR02  VDD VG IRAW  cabvor_mirror_unit
 
-* ----------------------------------------------------------------------------
 * OTA bias, 2 units for 1 uA
-* ----------------------------------------------------------------------------
-XMO01S  o01   VG VDD   VDD sg13_lv_pmos w=8u l=7.5u
-XMO01D  IBIAS VG o01   VDD sg13_lv_pmos w=8u l=7.5u
-XMO02S  o02   VG VDD   VDD sg13_lv_pmos w=8u l=7.5u
-XMO02D  IBIAS VG o02   VDD sg13_lv_pmos w=8u l=7.5u
+XO01  VDD VG IBIAS cabvor_mirror_unit
+XO02  VDD VG IBIAS cabvor_mirror_unit
 
 * ----------------------------------------------------------------------------
 * Wire loads

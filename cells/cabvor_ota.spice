@@ -56,7 +56,7 @@ XSO2  STAGE1 PH2    DRAIN2 VSS   sg13_lv_nmos w=0.5u  l=1u            $ as XSO1
 * ----------------------------------------------------------------------------
 XM6   OUT    STAGE1 VSS    VSS   sg13_lv_nmos w=24u   l=4u   ng=4     $ twelve times the load, 12 uA, no systematic offset
 XM7   OUT    BIASP  VDD    VDD   sg13_lv_pmos w=168u  l=4u   ng=21    $ 12 uA pull-up, trimmed for its larger drain voltage
-XRZ   STAGE1 MILLER VSS          rppd         w=1u    l=96u           $ about 25 kohm, zero near the VG pole
-XCC   MILLER OUT                 cap_cmim     w=68u   l=68u           $ about 7 pF, sets the loop crossover
+XRZ   STAGE1 MILLER VSS          rppd         w=1u    l=196u          $ about 51 kohm, zero near the VG pole
+XCC   MILLER OUT                 cap_cmim     w=44u   l=44u           $ about 3 pF, sets the loop crossover with the degenerated mirror
 
 .ends cabvor_ota

@@ -5,24 +5,35 @@
 .subckt cabvor_startup VDD VSS VG SENSE
 
 * ----------------------------------------------------------------------------
-* Replica DTMOST
+* Copies of the mirror unit
 * ----------------------------------------------------------------------------
-* Copies on VG are built like the mirror unit from two series halves, so the
-* start-up tracks the core current.
-XRP1  REPMID  VG     VDD     VDD  sg13_lv_pmos w=0.5u  l=7.5u   $ one sixteenth of a unit
+* The copies on VG share one source resistor sized for the same drop as a
+* mirror unit's, so they keep the unit's current density at every corner
+* and over the whole start-up. The hysteresis copy is steered rather than
+* switched, so the drop, and with it every copy current, stays put at the
+* release.
+XRC   VDD     CS     VDD          rppd         w=0.5u  l=2400u  $ about 1.2 Mohm, the unit's drop at the copies' 0.1 uA
+XCWC  CS      VDD    cparasitic c=3f                             $ strap from the resistor to the copies
+
+* replica DTMOST
+XRP1  REPMID  VG     CS      VDD  sg13_lv_pmos w=0.5u  l=7.5u   $ about 40 nA, built like the unit from two halves
 XRP2  REP     VG     REPMID  VDD  sg13_lv_pmos w=0.5u  l=7.5u   $ as XRP1
 XRD   VSS     VSS    REP     VSS  sg13_lv_pmos w=2u    l=0.5u   $ about a ninth of the core's current density, 55 mV below VB at 27 C
 
-* hysteresis, doubles the replica current while the sink is on
-XHP1  HYSMID  VG     VDD     VDD  sg13_lv_pmos w=0.5u  l=7.5u   $ one sixteenth of a unit
-XHP2  HYSDRN  VG     HYSMID  VDD  sg13_lv_pmos w=0.5u  l=7.5u   $ as XHP1
+* hysteresis, doubles the replica current while the sink is on and feeds
+* the comparator tail after the release
+XHP1  HYSMID  VG     CS      VDD  sg13_lv_pmos w=0.5u  l=7.5u   $ as XRP1
+XHP2  HYSDRN  VG     HYSMID  VDD  sg13_lv_pmos w=0.5u  l=7.5u   $ as XRP1
 XHS   HYSDRN  KICK   REP     VSS  sg13_lv_nmos w=0.5u  l=0.5u   $ switch, gate current only
+XHT   HYSDRN  KICK   TAIL HYSDRN  sg13_lv_pmos w=0.5u  l=0.5u   $ switch, well on its source
 
 * ----------------------------------------------------------------------------
 * Comparator, high once SENSE is above the replica
 * ----------------------------------------------------------------------------
-XTP1  TAILMID VG     VDD     VDD  sg13_lv_pmos w=1u    l=7.5u   $ one eighth of a unit
-XTP2  TAIL    VG     TAILMID VDD  sg13_lv_pmos w=1u    l=7.5u   $ as XTP1
+XTP1  TAILM1  VG     CS      VDD  sg13_lv_pmos w=0.5u  l=7.5u   $ about 20 nA, half a replica, keeps the idle current down
+XTP2  TAILM2  VG     TAILM1  VDD  sg13_lv_pmos w=0.5u  l=7.5u   $ as XTP1
+XTP3  TAILM3  VG     TAILM2  VDD  sg13_lv_pmos w=0.5u  l=7.5u   $ as XTP1
+XTP4  TAIL    VG     TAILM3  VDD  sg13_lv_pmos w=0.5u  l=7.5u   $ as XTP1
 XCA   DIODE   SENSE  TAIL    TAIL sg13_lv_pmos w=4u    l=1u     $ n-well on the tail for headroom
 XCB   ALIVE   REP    TAIL    TAIL sg13_lv_pmos w=4u    l=1u     $ as XCA
 XLA   DIODE   DIODE  VSS     VSS  sg13_lv_nmos w=1u    l=2u     $ mirror load
