@@ -1,6 +1,6 @@
 cabvor psr: averaged VREF over the whole supply range
 * ============================================================================
-* psr.sp   supply rejection from a 20 mV sweep of VDD
+* psr.sp   supply rejection at trim codes 32, 0 and 63
 * ============================================================================
 
 .include cells/cabvor_analog.spice
@@ -56,27 +56,51 @@ XLOAD VSS   VREF VTAIL VTAIL sg13_lv_pmos w=4u l=1u
 
 .options reltol=1e-4 method=gear
 
+* The sweep starts at the top of the range with hints for the operating
+* point. A failed operating point falls back to a transient start, which
+* can end before the start-up releases and leave a false first point.
+.nodeset v(xdut.vg)=0.82 v(xdut.vb)=0.32 v(xdut.va)=0.32 v(vraw)=0.5 v(vref)=0.5
+
 .control
 set num_threads=1
 option noinit
+set ends = 1000
 
-* 13 supply points per state, 20 mV apart
-dc VDD 1.08 1.3201 0.02
-set p1 = $curplot
-alterparam state = 0
-reset
-dc VDD 1.08 1.3201 0.02
-set p2 = $curplot
+* 13 supply points per state, 20 mV apart, at the middle and both end codes
+foreach c 32 0 63
+  alterparam code = $c
+  alterparam state = 1
+  reset
+  dc VDD 1.32 1.0799 -0.02
+  set p1 = $curplot
+  alterparam state = 0
+  reset
+  dc VDD 1.32 1.0799 -0.02
+  set p2 = $curplot
 
-let average = ({$p1}.v(vraw) + {$p2}.v(vraw))/2
-let points  = length(average)
-let spread  = vecmax(average) - vecmin(average)
-let psr_db  = 20*log10(0.24/spread)
-let low_mv  = 1000*vecmin(average)
-let high_mv = 1000*vecmax(average)
-echo "supply points per state: $&points"
-echo "averaged VRAW from $&low_mv mV to $&high_mv mV"
-echo "psr_db = $&psr_db"
+  let average = ({$p1}.v(vraw) + {$p2}.v(vraw))/2
+  let spread  = vecmax(average) - vecmin(average)
+  let rejection = 20*log10(0.24/spread)
+  let high_mv = 1000*average[0]
+  let low_mv  = 1000*average[length(average)-1]
+  echo "code $c: averaged VRAW $&low_mv mV at 1.08 V, $&high_mv mV at 1.32 V"
+  if $c = 32
+    echo "psr_db = $&rejection"
+  end
+  if $c = 0
+    echo "psr_code0_db = $&rejection"
+  end
+  if $c = 63
+    echo "psr_code63_db = $&rejection"
+  end
+  if $c <> 32
+    if rejection < $ends
+      set ends = "$&rejection"
+    end
+  end
+end
+
+echo "psr_ends_db = $ends"
 rusage all
 .endc
 

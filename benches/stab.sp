@@ -43,13 +43,13 @@ XBT5 TRIM5 C5 VDDL VSS sg13g2_buf_1
 * Loop blocks as in cabvor_analog, with the probe between OTA and VG
 * ----------------------------------------------------------------------------
 XMIRROR VDD VG VA VB VRAW IBIAS cabvor_mirror
-XCORE   VA VB VS VRAW XP YP GXA GXF GYA GYF TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 VSS cabvor_core
+XCORE   VA VB VRAW XP YP GXA GXF GYA GYF TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 VSS cabvor_core
 XSWAP   VDD VSS PH1 PH2 GXA GXF GYA GYF cabvor_swapdrv
-XOTA    VDD VSS VB VS OTAOUT PH1 PH2 IBIAS cabvor_ota
+XOTA    VDD VSS VB VA OTAOUT PH1 PH2 IBIAS cabvor_ota
 XSTART  VDD VSS VG VB cabvor_startup
 XCWVG   VG    VSS cparasitic c=20f
 XCWVB   VB    VSS cparasitic c=10f
-XCWVS   VS    VSS cparasitic c=8f
+XCWIN   VA    VSS cparasitic c=8f
 XCWVA   VA    VSS cparasitic c=10f
 XCWVR   VRAW  VSS cparasitic c=10f
 XCWIB   IBIAS VSS cparasitic c=5f
@@ -60,7 +60,7 @@ VPROBE  OTAOUT VG DC 0 AC {1-itest}
 IPROBE  0 VG DC 0 AC {itest}
 
 * Hints for the operating point, which otherwise falls back to source stepping
-.nodeset v(VG)={vdd-0.5} v(VB)=0.3 v(VS)=0.3 v(VA)=0.3 v(VRAW)=0.5
+.nodeset v(VG)={vdd-0.5} v(VB)=0.3 v(VA)=0.3 v(VRAW)=0.5
 
 .options reltol=1e-4 method=gear
 

@@ -33,7 +33,7 @@ VSINK   VG    VGST   DC 0
 VIB     IB    VB     DC 0
 VBIAS   IBIAS 0      DC 0.4
 XMIRROR VDD   VG     VA IB VRAW IBIAS cabvor_mirror
-XCORE   VA VB VS VRAW XP YP GXA GXF GYA GYF TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 VSS cabvor_core
+XCORE   VA VB VRAW XP YP GXA GXF GYA GYF TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 VSS cabvor_core
 XSTART  VDDS  VSS    VGST VB cabvor_startup
 
 .options reltol=1e-4 method=gear
@@ -41,13 +41,13 @@ XSTART  VDDS  VSS    VGST VB cabvor_startup
 .control
 set num_threads=1
 option noinit
-save v(vb) v(vs) i(vsink) i(vib) i(vdds)
+save v(vb) v(va) i(vsink) i(vib) i(vdds)
 dc vdrop 0 1.05 1m
 
 let isink  = i(vsink)
 let ib     = i(vib)
 let isup   = -i(vdds)
-let diff   = v(vs) - v(vb)
+let diff   = v(va) - v(vb)
 let npts   = length(isink)
 let peak   = vecmax(isink)
 
@@ -69,7 +69,7 @@ while k < npts
   let k = k + 1
 end
 
-* operating point, last crossing of V(VB) through V(VS) from the high-current end
+* operating point, last crossing of V(VB) through V(VA) from the high-current end
 let kop = -1
 let k   = npts - 1
 while k > 0

@@ -1,6 +1,6 @@
 cabvor switch bench: swap switch on resistance and open-switch leakage
 * ============================================================================
-* switch.sp   swap and sense switch Ron, open-switch leakage
+* switch.sp   swap switch Ron and open-switch leakage
 * ============================================================================
 
 .options reltol=1e-4 method=gear
@@ -8,7 +8,7 @@ cabvor switch bench: swap switch on resistance and open-switch leakage
 * ----------------------------------------------------------------------------
 * Core in chop state 1, trim code 32
 * ----------------------------------------------------------------------------
-XCORE  VA VB VS VRAW XP YP GXA GXF GYA GYF TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 0 cabvor_core
+XCORE  VA VB VRAW XP YP GXA GXF GYA GYF TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 0 cabvor_core
 
 VGXA   GXA   0 {vdd}
 VGYF   GYF   0 {vdd}
@@ -32,20 +32,17 @@ VA     VA    0 0.45
 VXP    XP    0 0.45
 VYP    YP    0 0.15
 VB     VB    0 0.15
-ISENSE 0     VS 0
 
 .control
 set num_threads=1
 
-* force switch XP-VA: 2 mV step across it, current change taken at XP
+* node A switch XP-VA: 2 mV step across it, current change taken at XP
 dc VA 0.449 0.451 0.002
 let ron = 0.002 / (i(vxp)[1] - i(vxp)[0])
 echo "ron_ohm = $&ron"
 
-* sense switch XP-VS: 1 uA pushed into VS
-dc ISENSE 0 1u 1u
-let sense_ron = (v(vs)[1] - v(vs)[0]) / 1u
-echo "sense_ron_ohm = $&sense_ron"
+* The OTA senses node A, so the anode reaches its input through this switch.
+echo "sense_ron_ohm = $&ron"
 
 * open switches: node A side at 0.15 V (no bias) and at 0.45 V
 * The nested sweep runs VA inside VXP, so points 0 and 3 are the two

@@ -22,24 +22,10 @@ XS1   A  n1 SUB cabvor_core_r10
 XU1   n1 B  SUB cabvor_core_unit
 .ends cabvor_core_r11
 
-.subckt cabvor_core_r40 A B SUB
-XS1   A  n1 SUB cabvor_core_r10
-XS2   n1 n2 SUB cabvor_core_r10
-XS3   n2 n3 SUB cabvor_core_r10
-XS4   n3 B  SUB cabvor_core_r10
-.ends cabvor_core_r40
-
-.subckt cabvor_core_r160 A B SUB
-XS1   A  n1 SUB cabvor_core_r40
-XS2   n1 n2 SUB cabvor_core_r40
-XS3   n2 n3 SUB cabvor_core_r40
-XS4   n3 B  SUB cabvor_core_r40
-.ends cabvor_core_r160
-
 * ----------------------------------------------------------------------------
 * Core
 * ----------------------------------------------------------------------------
-.subckt cabvor_core VA VB VS VRAW XP YP GXA GXF GYA GYF TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 VSS
+.subckt cabvor_core VA VB VRAW XP YP GXA GXF GYA GYF TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 VSS
 
 * DTMOST pair
 * Gate, drain and n-well are tied to VSS, so each source acts as a diode anode.
@@ -49,21 +35,21 @@ XDY   VSS VSS YP VSS sg13_lv_pmos w=20u l=0.5u      $ as XDX
 * ----------------------------------------------------------------------------
 * Swap switches
 * ----------------------------------------------------------------------------
-* The gates are driven to VDD, not bootstrapped, so the force switches drop
-* a few hundred ohms times I_D1. The sense switches carry no current and
-* give the OTA the anode voltage itself.
+* The OTA compares node A with node B, and R2A and R2B hang on those nodes,
+* so their currents keep the 8:1 ratio whatever the switches drop. R1 then
+* sees dV_D plus Ron_A*I_D1 less Ron_F*I_D2. The node A switch is about
+* twelve times the foot switch, so the two drops and the two gate currents
+* (which enter the branches at 8:1 weight) cancel at every supply. The
+* ratio is above eight because the foot switch sits dV_D lower and has the
+* larger overdrive.
 
-* force, node A
-XSXA  VA  GXA XP VSS sg13_lv_nmos w=10u l=0.13u     $ short channel keeps the hot leakage below 2 nA
-XSYA  VA  GYA YP VSS sg13_lv_nmos w=10u l=0.13u     $ as XSXA
+* node A
+XSXA  VA  GXA XP VSS sg13_lv_nmos w=16u  l=0.13u    $ short channel keeps the hot leakage below 2 nA
+XSYA  VA  GYA YP VSS sg13_lv_nmos w=16u  l=0.13u    $ as XSXA
 
-* force, foot of R1
-XSXF  F   GXF XP VSS sg13_lv_nmos w=10u l=0.13u     $ Ron adds to R1, under 0.5 % at the slow corner
-XSYF  F   GYF YP VSS sg13_lv_nmos w=10u l=0.13u     $ as XSXF
-
-* Kelvin sense
-XKX   VS  GXA XP VSS sg13_lv_nmos w=3u l=0.13u      $ under 10 kohm at ss, -20 C, 1.08 V; drives only an OTA gate
-XKY   VS  GYA YP VSS sg13_lv_nmos w=3u l=0.13u      $ as XKX
+* foot of R1
+XSXF  F   GXF XP VSS sg13_lv_nmos w=1.3u l=0.13u    $ Ron about 12 x Ron of XSXA, see above
+XSYF  F   GYF YP VSS sg13_lv_nmos w=1.3u l=0.13u    $ as XSXF
 
 * ----------------------------------------------------------------------------
 * R2A, R2B and R3
@@ -94,56 +80,114 @@ XR311 r310 VSS  VSS cabvor_core_unit
 * ----------------------------------------------------------------------------
 * R1 with trim
 * ----------------------------------------------------------------------------
-* R1 = R_S + R_P || (branches switched on by TRIM5..TRIM0). A higher code puts
-* more branches in parallel, so R1 falls and the PTAT current and VREF rise.
-* The branch conductances are binary, so R1 is monotonic but not linear in
-* code, and code 32 sits below the middle of the range (+15.6 % at code 0,
-* -5.1 % at code 63). Each trim switch sits at the foot, where the gate
-* drive is largest.
+* R1 is a fixed part and six segments in series. Bit k puts a shunt across
+* its own segment, so the bits do not interact and R1 falls by a nearly
+* constant 0.11 unit a code (35.9 units at code 0, 28.6 at code 63).
+* A shunt's switch sees (r/(r+R))^2 of its own resistance, under 7 %, so
+* its Ron and the way that Ron moves with VDD hardly reach R1. The largest
+* bits sit next to the foot, where the gate drive is largest.
 
-* series part, 27 units
-XRS1  VB   rs1  VSS cabvor_core_r10                 $ sets R1 at code 32 with R_P and the TRIM5 branch
-XRS2  rs1  rs2  VSS cabvor_core_r10
-XRS3  rs2  rs3  VSS cabvor_core_unit
-XRS4  rs3  rs4  VSS cabvor_core_unit
-XRS5  rs4  rs5  VSS cabvor_core_unit
-XRS6  rs5  rs6  VSS cabvor_core_unit
-XRS7  rs6  rs7  VSS cabvor_core_unit
-XRS8  rs7  rs8  VSS cabvor_core_unit
-XRS9  rs8  MID  VSS cabvor_core_unit
+* fixed part, 3 units
+XRF1  VB   rf1  VSS cabvor_core_unit
+XRF2  rf1  rf2  VSS cabvor_core_unit
+XRF3  rf2  t0   VSS cabvor_core_unit
 
-* parallel part, 10 units
-XRP   MID  F    VSS cabvor_core_r10                 $ same as the TRIM5 branch, so code 32 halves it
+* bit 0: 1 unit shunted by 8 units, 0.11 unit
+XG01  t0   t1   VSS cabvor_core_unit
+XH01  t0   h01  VSS cabvor_core_unit
+XH02  h01  h02  VSS cabvor_core_unit
+XH03  h02  h03  VSS cabvor_core_unit
+XH04  h03  h04  VSS cabvor_core_unit
+XH05  h04  h05  VSS cabvor_core_unit
+XH06  h05  h06  VSS cabvor_core_unit
+XH07  h06  h07  VSS cabvor_core_unit
+XH08  h07  s0   VSS cabvor_core_unit
+XST0  s0   TRIM0 t1 VSS sg13_lv_nmos w=1u l=0.13u   $ seen at 1.2 % of its Ron
 
-* branches of 10 to 320 units
-XRT5  MID  tap5 VSS cabvor_core_r10
-XST5  tap5 TRIM5 F VSS sg13_lv_nmos w=8u l=1u       $ L = 1 um conducts at the slow corner, W keeps Ron small against 55 kohm
+* bit 1: 2 units shunted by 15 units, 0.24 unit
+XG11  t1   g11  VSS cabvor_core_unit
+XG12  g11  t2   VSS cabvor_core_unit
+XH11  t1   h11  VSS cabvor_core_r10
+XH12  h11  h12  VSS cabvor_core_unit
+XH13  h12  h13  VSS cabvor_core_unit
+XH14  h13  h14  VSS cabvor_core_unit
+XH15  h14  h15  VSS cabvor_core_unit
+XH16  h15  s1   VSS cabvor_core_unit
+XST1  s1   TRIM1 t2 VSS sg13_lv_nmos w=1u l=0.13u   $ seen at 1.4 %
 
-XRT41 MID  rt41 VSS cabvor_core_r10
-XRT42 rt41 tap4 VSS cabvor_core_r10
-XST4  tap4 TRIM4 F VSS sg13_lv_nmos w=4u l=1u       $ binary width
+* bit 2: 3 units shunted by 17 units, 0.45 unit
+XG21  t2   g21  VSS cabvor_core_unit
+XG22  g21  g22  VSS cabvor_core_unit
+XG23  g22  t3   VSS cabvor_core_unit
+XH21  t2   h21  VSS cabvor_core_r10
+XH22  h21  h22  VSS cabvor_core_unit
+XH23  h22  h23  VSS cabvor_core_unit
+XH24  h23  h24  VSS cabvor_core_unit
+XH25  h24  h25  VSS cabvor_core_unit
+XH26  h25  h26  VSS cabvor_core_unit
+XH27  h26  h27  VSS cabvor_core_unit
+XH28  h27  s2   VSS cabvor_core_unit
+XST2  s2   TRIM2 t3 VSS sg13_lv_nmos w=1.5u l=0.13u $ seen at 2.3 %
 
-XRT3  MID  tap3 VSS cabvor_core_r40
-XST3  tap3 TRIM3 F VSS sg13_lv_nmos w=2u l=1u       $ binary width
+* bit 3: 5 units shunted by 22 units, 0.93 unit
+XG31  t3   g31  VSS cabvor_core_unit
+XG32  g31  g32  VSS cabvor_core_unit
+XG33  g32  g33  VSS cabvor_core_unit
+XG34  g33  g34  VSS cabvor_core_unit
+XG35  g34  t4   VSS cabvor_core_unit
+XH31  t3   h31  VSS cabvor_core_r10
+XH32  h31  h32  VSS cabvor_core_r10
+XH33  h32  h33  VSS cabvor_core_unit
+XH34  h33  s3   VSS cabvor_core_unit
+XST3  s3   TRIM3 t4 VSS sg13_lv_nmos w=2u l=0.13u   $ seen at 3.4 %
 
-XRT21 MID  rt21 VSS cabvor_core_r40
-XRT22 rt21 tap2 VSS cabvor_core_r40
-XST2  tap2 TRIM2 F VSS sg13_lv_nmos w=1u l=1u       $ binary width
+* bit 4: 8 units shunted by 27 units, 1.84 units
+XG41  t4   g41  VSS cabvor_core_unit
+XG42  g41  g42  VSS cabvor_core_unit
+XG43  g42  g43  VSS cabvor_core_unit
+XG44  g43  g44  VSS cabvor_core_unit
+XG45  g44  g45  VSS cabvor_core_unit
+XG46  g45  g46  VSS cabvor_core_unit
+XG47  g46  g47  VSS cabvor_core_unit
+XG48  g47  t5   VSS cabvor_core_unit
+XH41  t4   h41  VSS cabvor_core_r10
+XH42  h41  h42  VSS cabvor_core_r10
+XH43  h42  h43  VSS cabvor_core_unit
+XH44  h43  h44  VSS cabvor_core_unit
+XH45  h44  h45  VSS cabvor_core_unit
+XH46  h45  h46  VSS cabvor_core_unit
+XH47  h46  h47  VSS cabvor_core_unit
+XH48  h47  h48  VSS cabvor_core_unit
+XH49  h48  s4   VSS cabvor_core_unit
+XST4  s4   TRIM4 t5 VSS sg13_lv_nmos w=3u l=0.13u   $ seen at 5.3 %
 
-XRT1  MID  tap1 VSS cabvor_core_r160
-XST1  tap1 TRIM1 F VSS sg13_lv_nmos w=0.5u l=1u     $ binary width
-
-XRT01 MID  rt01 VSS cabvor_core_r160
-XRT02 rt01 tap0 VSS cabvor_core_r160
-XST0  tap0 TRIM0 F VSS sg13_lv_nmos w=0.5u l=1u     $ smallest width that still conducts at the slow corner
+* bit 5: 14 units shunted by 39 units, 3.67 units
+XG51  t5   g51  VSS cabvor_core_r10
+XG52  g51  g52  VSS cabvor_core_unit
+XG53  g52  g53  VSS cabvor_core_unit
+XG54  g53  g54  VSS cabvor_core_unit
+XG55  g54  F    VSS cabvor_core_unit
+XH51  t5   h51  VSS cabvor_core_r10
+XH52  h51  h52  VSS cabvor_core_r10
+XH53  h52  h53  VSS cabvor_core_r10
+XH54  h53  h54  VSS cabvor_core_unit
+XH55  h54  h55  VSS cabvor_core_unit
+XH56  h55  h56  VSS cabvor_core_unit
+XH57  h56  h57  VSS cabvor_core_unit
+XH58  h57  h58  VSS cabvor_core_unit
+XH59  h58  h59  VSS cabvor_core_unit
+XH510 h59  h510 VSS cabvor_core_unit
+XH511 h510 h511 VSS cabvor_core_unit
+XH512 h511 s5   VSS cabvor_core_unit
+XST5  s5   TRIM5 F  VSS sg13_lv_nmos w=4u l=0.13u   $ seen at 7 %
 
 * ----------------------------------------------------------------------------
 * Wire loads
 * ----------------------------------------------------------------------------
 XCWA  VA  VSS cparasitic c=5f                        $ R2A and two switches
-XCWB  VB  VSS cparasitic c=8f                        $ R2B and R_S
-XCWF  F   VSS cparasitic c=15f                       $ foot bus across the trim branches
-XCWX  XP  VSS cparasitic c=10f                       $ anode to three switches
+XCWB  VB  VSS cparasitic c=8f                        $ R2B and the fixed part of R1
+XCWF  F   VSS cparasitic c=8f                        $ R1 foot to two switches
+XCWX  XP  VSS cparasitic c=10f                       $ anode to two switches
 XCWY  YP  VSS cparasitic c=10f                       $ as XP
 
 .ends cabvor_core

@@ -54,7 +54,7 @@ XLOAD VSS   VREF VTAIL VTAIL sg13_lv_pmos w=4u l=1u
 
 * The code and state sources are altered in place, with no reset, so the
 * circuit is parsed once and keeps one mismatch draw.
-.nodeset v(xdut.vg)={{vdd-0.5}} v(xdut.vb)=0.32 v(xdut.vs)=0.32 v(xdut.va)=0.32 v(vraw)=0.5 v(vref)=0.5
+.nodeset v(xdut.vg)={{vdd-0.5}} v(xdut.vb)=0.32 v(xdut.va)=0.32 v(vraw)=0.5 v(vref)=0.5
 
 .control
 set num_threads=1
