@@ -86,6 +86,9 @@ XR311 r310 VSS  VSS cabvor_core_unit
 * A shunt's switch sees (r/(r+R))^2 of its own resistance, under 7 %, so
 * its Ron and the way that Ron moves with VDD hardly reach R1. The largest
 * bits sit next to the foot, where the gate drive is largest.
+* The switch widths are twice those that the step sizes alone need. Narrower
+* switches let Ron at the slow corner move code 63 with VDD, and wider ones
+* inject enough gate current at the fast corner to do the same.
 
 * fixed part, 3 units
 XRF1  VB   rf1  VSS cabvor_core_unit
@@ -102,7 +105,7 @@ XH05  h04  h05  VSS cabvor_core_unit
 XH06  h05  h06  VSS cabvor_core_unit
 XH07  h06  h07  VSS cabvor_core_unit
 XH08  h07  s0   VSS cabvor_core_unit
-XST0  s0   TRIM0 t1 VSS sg13_lv_nmos w=1u l=0.13u   $ seen at 1.2 % of its Ron
+XST0  s0   TRIM0 t1 VSS sg13_lv_nmos w=2u l=0.13u   $ seen at 1.2 % of its Ron
 
 * bit 1: 2 units shunted by 15 units, 0.24 unit
 XG11  t1   g11  VSS cabvor_core_unit
@@ -113,7 +116,7 @@ XH13  h12  h13  VSS cabvor_core_unit
 XH14  h13  h14  VSS cabvor_core_unit
 XH15  h14  h15  VSS cabvor_core_unit
 XH16  h15  s1   VSS cabvor_core_unit
-XST1  s1   TRIM1 t2 VSS sg13_lv_nmos w=1u l=0.13u   $ seen at 1.4 %
+XST1  s1   TRIM1 t2 VSS sg13_lv_nmos w=2u l=0.13u   $ seen at 1.4 %
 
 * bit 2: 3 units shunted by 17 units, 0.45 unit
 XG21  t2   g21  VSS cabvor_core_unit
@@ -127,7 +130,7 @@ XH25  h24  h25  VSS cabvor_core_unit
 XH26  h25  h26  VSS cabvor_core_unit
 XH27  h26  h27  VSS cabvor_core_unit
 XH28  h27  s2   VSS cabvor_core_unit
-XST2  s2   TRIM2 t3 VSS sg13_lv_nmos w=1.5u l=0.13u $ seen at 2.3 %
+XST2  s2   TRIM2 t3 VSS sg13_lv_nmos w=3u l=0.13u   $ seen at 2.3 %
 
 * bit 3: 5 units shunted by 22 units, 0.93 unit
 XG31  t3   g31  VSS cabvor_core_unit
@@ -139,7 +142,7 @@ XH31  t3   h31  VSS cabvor_core_r10
 XH32  h31  h32  VSS cabvor_core_r10
 XH33  h32  h33  VSS cabvor_core_unit
 XH34  h33  s3   VSS cabvor_core_unit
-XST3  s3   TRIM3 t4 VSS sg13_lv_nmos w=2u l=0.13u   $ seen at 3.4 %
+XST3  s3   TRIM3 t4 VSS sg13_lv_nmos w=4u l=0.13u   $ seen at 3.4 %
 
 * bit 4: 8 units shunted by 27 units, 1.84 units
 XG41  t4   g41  VSS cabvor_core_unit
@@ -159,7 +162,7 @@ XH46  h45  h46  VSS cabvor_core_unit
 XH47  h46  h47  VSS cabvor_core_unit
 XH48  h47  h48  VSS cabvor_core_unit
 XH49  h48  s4   VSS cabvor_core_unit
-XST4  s4   TRIM4 t5 VSS sg13_lv_nmos w=3u l=0.13u   $ seen at 5.3 %
+XST4  s4   TRIM4 t5 VSS sg13_lv_nmos w=6u l=0.13u   $ seen at 5.3 %
 
 * bit 5: 14 units shunted by 39 units, 3.67 units
 XG51  t5   g51  VSS cabvor_core_r10
@@ -179,7 +182,7 @@ XH59  h58  h59  VSS cabvor_core_unit
 XH510 h59  h510 VSS cabvor_core_unit
 XH511 h510 h511 VSS cabvor_core_unit
 XH512 h511 s5   VSS cabvor_core_unit
-XST5  s5   TRIM5 F  VSS sg13_lv_nmos w=4u l=0.13u   $ seen at 7 %
+XST5  s5   TRIM5 F  VSS sg13_lv_nmos w=8u l=0.13u   $ seen at 7 %
 
 * ----------------------------------------------------------------------------
 * Wire loads
