@@ -3,50 +3,75 @@
 # ============================================================================
 
 # ----------------------------------------------------------------------------
-# Resistor chains and trim branches
+# Device sizes
 # ----------------------------------------------------------------------------
-# Every chain is drawn as rppd bars of one array. A chain enters its first
-# bar from the side given, so an even bar count ends on the same side.
-#          units  from   to     array  side
+# Widths are totals as in cells/cabvor_core.spice. XDX and XDY share one
+# common-centroid cell, so their finger count must be a multiple of four.
+#          kind  width  length  fingers
+set sizes {
+    XDX    pmos  20     0.5     4
+    XDY    pmos  20     0.5     4
+    XSXA   nmos  16     0.13    4
+    XSYA   nmos  16     0.13    4
+    XSXF   nmos  1.3    0.13    2
+    XSYF   nmos  1.3    0.13    2
+    XST0   nmos  1      0.13    1
+    XST1   nmos  1      0.13    1
+    XST2   nmos  1.5    0.13    1
+    XST3   nmos  2      0.13    1
+    XST4   nmos  3      0.13    1
+    XST5   nmos  4      0.13    2
+}
+
+# ----------------------------------------------------------------------------
+# Connectivity
+# ----------------------------------------------------------------------------
+#          drain  gate   source
+set switches {
+    XSXF   F      GXF    XP
+    XSXA   VA     GXA    XP
+    XSYA   VA     GYA    YP
+    XSYF   F      GYF    YP
+    XST0   s0     TRIM0  t1
+    XST1   s1     TRIM1  t2
+    XST2   s2     TRIM2  t3
+    XST3   s3     TRIM3  t4
+    XST4   s4     TRIM4  t5
+    XST5   s5     TRIM5  F
+}
+
+# Resistor chains of rppd units. R1 is RF, then six segments G, each shunted
+# by its branch H and that branch's switch.
+#          units  from   to
 set chains {
-    R3       91   VRAW   VSS    core   bottom
-    R2B      88   VB     VSS    core   bottom
-    R2A      11   VA     VSS    core   bottom
-    RS       27   VB     MID    core   top
-    RP       10   MID    F      trim   bottom
-    RT5      10   MID    tap5   trim   bottom
-    RT4      20   MID    tap4   trim   bottom
-    RT3      40   MID    tap3   trim   bottom
-    RT2      80   MID    tap2   trim   bottom
-    RT1     160   MID    tap1   trim   bottom
-    RT0     320   MID    tap0   trim   bottom
+    R3     91     VRAW   VSS
+    R2B    88     VB     VSS
+    R2A    11     VA     VSS
+    RF     3      VB     t0
+    G0     1      t0     t1
+    H0     8      t0     s0
+    G1     2      t1     t2
+    H1     15     t1     s1
+    G2     3      t2     t3
+    H2     17     t2     s2
+    G3     5      t3     t4
+    H3     22     t3     s3
+    G4     8      t4     t5
+    H4     27     t4     s4
+    G5     14     t5     F
+    H5     39     t5     s5
 }
 
-# A trim bar is five units long. The kit scales the rppd draws with area, so
-# a long bar matches the same units in series and simulates faster.
-#          units per bar  dummies at each end
-set arrays {
-    core     {1             2}
-    trim     {5             2}
-}
-
-#          drain  gate   source width length
-set trim_switches {
-    XST5     tap5   TRIM5  F      8     1
-    XST4     tap4   TRIM4  F      4     1
-    XST3     tap3   TRIM3  F      2     1
-    XST2     tap2   TRIM2  F      1     1
-    XST1     tap1   TRIM1  F      0.5   1
-    XST0     tap0   TRIM0  F      0.5   1
-}
-
+set unit_width   1.0
 set unit_length  21.0
-set bar_width    1.0
+set end_dummies  2
 set bar_pitch    1.48
 set track_pitch  0.6
+set riser_pitch  0.8
+set level_pitch  0.8
 set output       build/layout/cabvor_core.gds
 
-set port_order {VA VB VS VRAW XP YP GXA GXF GYA GYF TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 VSS}
+set port_order {VA VB VRAW XP YP GXA GXF GYA GYF TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 VSS}
 
 # ----------------------------------------------------------------------------
 # Drawing helpers
@@ -77,9 +102,12 @@ proc via {type x y} {
     rect $type [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
 }
 
+# places a cell centred on x, y and returns its half width
 proc place {cell x y} {
     box values 0 0 0 0
     getcell $cell child 0 0 parent [snap $x]um [snap $y]um
+    lassign [box values] x1 y1 x2 y2
+    return [expr {($x2 - $x1) / 2.0}]
 }
 
 proc pin {name layer x y} {
@@ -87,96 +115,129 @@ proc pin {name layer x y} {
     dict set pins $name [list $layer $x $y]
 }
 
+proc lmin {values} {return [tcl::mathfunc::min {*}$values]}
+proc lmax {values} {return [tcl::mathfunc::max {*}$values]}
+
 # ----------------------------------------------------------------------------
-# Common-centroid order of the bars
+# Unit order
 # ----------------------------------------------------------------------------
-# Half of each chain is spread evenly over the left half and mirrored onto
-# the right half. Odd bars sit in the middle with the shortest chain at the
-# centre, so no centroid is off the axis by more than a pitch over its count.
-proc interleave {counts} {
-    set half_total 0
-    set odd {}
+# Each chain is spread evenly along the upper row, and the lower row holds the
+# same order turned by 180 degrees, so every chain has its centroid at the
+# array centre. The odd unit of an odd chain sits in the middle columns, the
+# shortest chains nearest the centre.
+proc spread {counts} {
+    set total 0
     foreach {name count} $counts {
-        dict set half $name [expr {$count / 2}]
+        incr total $count
         dict set placed $name 0
-        incr half_total [expr {$count / 2}]
-        if {$count % 2} {lappend odd [list $name $count]}
     }
-    set left {}
-    for {set position 0} {$position < $half_total} {incr position} {
+    set order {}
+    for {set position 0} {$position < $total} {incr position} {
         set best ""
         foreach {name count} $counts {
-            set want [dict get $half $name]
-            set lag [expr {$want * ($position + 1.0) / $half_total - [dict get $placed $name]}]
-            if {[dict get $placed $name] < $want && ($best eq "" || $lag > $best_lag)} {
+            set lag [expr {$count * ($position + 1.0) / $total - [dict get $placed $name]}]
+            if {[dict get $placed $name] < $count && ($best eq "" || $lag > $best_lag)} {
                 set best $name
                 set best_lag $lag
             }
         }
-        lappend left $best
+        lappend order $best
         dict incr placed $best
     }
+    return $order
+}
+
+proc centre_out {names} {
     set middle {}
-    foreach item [lsort -integer -index 1 $odd] {
+    foreach name $names {
         if {[llength $middle] % 2} {
-            set middle [linsert $middle 0 [lindex $item 0]]
+            set middle [linsert $middle 0 $name]
         } else {
-            lappend middle [lindex $item 0]
+            lappend middle $name
         }
     }
-    return [concat $left $middle [lreverse $left]]
+    return $middle
+}
+
+proc plan_rows {} {
+    global chains end_dummies
+    set halves {}
+    set odd {}
+    foreach {name units from to} $chains {
+        lappend halves $name [expr {$units / 2}]
+        if {$units % 2} {lappend odd [list $name $units]}
+    }
+    set order [spread $halves]
+    set cut [expr {[llength $order] / 2}]
+
+    set upper_middle {}
+    set lower_middle {}
+    foreach item [lsort -integer -index 1 $odd] {
+        if {[llength $upper_middle] > [llength $lower_middle]} {
+            lappend lower_middle [lindex $item 0]
+        } else {
+            lappend upper_middle [lindex $item 0]
+        }
+    }
+    if {[llength $lower_middle] < [llength $upper_middle]} {lappend lower_middle DUMMY}
+    set upper_middle [centre_out $upper_middle]
+    set lower_middle [centre_out $lower_middle]
+
+    set ends [lrepeat $end_dummies DUMMY]
+    set upper [concat [lrange $order 0 $cut-1] $upper_middle [lrange $order $cut end]]
+    set lower [lreverse [concat [lrange $order 0 $cut-1] $lower_middle [lrange $order $cut end]]]
+    return [list [concat $ends $upper $ends] [concat $ends $lower $ends]]
 }
 
 # ----------------------------------------------------------------------------
-# Bar columns and their end nets
+# Bar end nets
 # ----------------------------------------------------------------------------
-# One {top bottom} net pair for each bar, dummies tied to VSS at both ends.
-proc plan_array {array} {
-    global chains arrays
-    lassign [dict get $arrays $array] per_bar dummies
-    foreach {name units from to chain_array side} $chains {
-        if {$chain_array ne $array} continue
-        if {$units % $per_bar} {error "$name: $units units do not fill bars of $per_bar units"}
-        lappend counts $name [expr {$units / $per_bar}]
-        dict set chain_ends $name [list $from $to $side]
-    }
-    set order [concat [lrepeat $dummies DUMMY] [interleave $counts] [lrepeat $dummies DUMMY]]
-
-    set columns [lrepeat [llength $order] {VSS VSS}]
-    foreach {name count} $counts {
-        lassign [dict get $chain_ends $name] from to entry
+# A chain runs left to right along the upper row and back along the lower
+# row. It enters the upper row from the side that makes it leave on the
+# bottom, so the crossing to the lower row is short.
+proc plan_nets {rows} {
+    global chains
+    set nets {}
+    foreach row $rows {lappend nets [lrepeat [llength $row] {VSS VSS}]}
+    foreach {name units from to} $chains {
+        set bars {}
+        foreach column [lsearch -all -exact [lindex $rows 0] $name] {lappend bars [list 0 $column]}
+        set upper_count [llength $bars]
+        foreach column [lreverse [lsearch -all -exact [lindex $rows 1] $name]] {lappend bars [list 1 $column]}
+        set entry [expr {$upper_count % 2 ? "top" : "bottom"}]
         set node $from
         set k 1
-        foreach column [lsearch -all -exact $order $name] {
-            set next [expr {$k == $count ? $to : "${name}_$k"}]
+        foreach bar $bars {
+            lassign $bar row column
+            if {$row == 1 && $k == $upper_count + 1} {set entry top}
+            set next [expr {$k == $units ? $to : "${name}_$k"}]
             if {$entry eq "top"} {
-                lset columns $column [list $node $next]
+                lset nets $row $column [list $node $next]
                 set entry bottom
             } else {
-                lset columns $column [list $next $node]
+                lset nets $row $column [list $next $node]
                 set entry top
             }
             set node $next
             incr k
         }
     }
-    return $columns
+    return $nets
 }
 
 # ----------------------------------------------------------------------------
 # Channel tracks
 # ----------------------------------------------------------------------------
-# Each net of a channel gets one Metal2 track, packed by the left-edge rule.
-# A net that leaves the channel runs on to its exit x. VSS pins run straight
+# Each net of a channel gets one Metal2 track, packed by the left-edge rule,
+# that also reaches the x of every riser the net has. VSS pins run straight
 # past the tracks to the tie rail.
-proc channel_pins {columns side x0} {
-    global bar_pitch
-    set index [expr {$side eq "top" ? 0 : 1}]
+proc channel_pins {nets index} {
+    global bar_x0 bar_pitch
     set pins {}
     set column 0
-    foreach pair $columns {
+    foreach pair $nets {
         set net [lindex $pair $index]
-        if {$net ne "VSS"} {dict lappend pins $net [expr {$x0 + $column * $bar_pitch}]}
+        if {$net ne "VSS"} {dict lappend pins $net [expr {$bar_x0 + $column * $bar_pitch}]}
         incr column
     }
     return $pins
@@ -184,14 +245,9 @@ proc channel_pins {columns side x0} {
 
 proc assign_tracks {pins exits} {
     set spans {}
-    foreach {net xs} $pins {
-        set low  [tcl::mathfunc::min {*}$xs]
-        set high [tcl::mathfunc::max {*}$xs]
-        if {[dict exists $exits $net]} {
-            set low  [expr {min($low,  [dict get $exits $net])}]
-            set high [expr {max($high, [dict get $exits $net])}]
-        }
-        lappend spans [list $net $low $high]
+    dict for {net xs} $pins {
+        if {[dict exists $exits $net]} {lappend xs {*}[dict get $exits $net]}
+        lappend spans [list $net [lmin $xs] [lmax $xs]]
     }
     set ends {}
     set tracks {}
@@ -215,20 +271,18 @@ proc assign_tracks {pins exits} {
     return [list [llength $ends] $tracks]
 }
 
-proc channel_depth {columns side x0 exits} {
-    return [lindex [assign_tracks [channel_pins $columns $side $x0] $exits] 0]
+proc channel_height {tracks} {
+    global track_pitch
+    return [expr {0.8 + max($tracks - 1, 0) * $track_pitch + 1.2}]
 }
 
 # direction is +1 above the bars and -1 below them
-proc draw_channel {channel columns side x0 pad_y direction rail_y exits} {
-    global bar_pitch track_pitch track_y
-    set pins [channel_pins $columns $side $x0]
-    set tracks [lindex [assign_tracks $pins $exits] 1]
-    set index [expr {$side eq "top" ? 0 : 1}]
+proc draw_channel {channel pins tracks nets index pad_y direction rail_y} {
+    global bar_x0 bar_pitch track_pitch track_y
     set column 0
-    foreach pair $columns {
+    foreach pair $nets {
         set net [lindex $pair $index]
-        set x [expr {$x0 + $column * $bar_pitch}]
+        set x [expr {$bar_x0 + $column * $bar_pitch}]
         if {$net eq "VSS"} {
             vwire m1 $x $pad_y $rail_y
         } else {
@@ -240,39 +294,102 @@ proc draw_channel {channel columns side x0 pad_y direction rail_y exits} {
     dict for {net track} $tracks {
         lassign $track t low high
         set y [expr {$pad_y + $direction * (0.8 + $t * $track_pitch)}]
+        # a track with one pin is lengthened to pass the minimum Metal2 area
+        if {$high - $low < 0.4} {
+            set low  [expr {$low - 0.2}]
+            set high [expr {$high + 0.2}]
+        }
         hwire m2 $low $high $y
         foreach x [dict get $pins $net] {via via1 $x $y}
         dict set track_y $channel,$net $y
     }
 }
 
-proc channel_height {tracks} {
-    global track_pitch
-    return [expr {0.8 + max($tracks - 1, 0) * $track_pitch + 1.2}]
+# ----------------------------------------------------------------------------
+# Plan
+# ----------------------------------------------------------------------------
+set rows [plan_rows]
+set nets [plan_nets $rows]
+set columns [llength [lindex $rows 0]]
+
+set bar_x0      2.5
+set array_right [expr {$bar_x0 + ($columns - 1) * $bar_pitch}]
+set zone_x0     [expr {$array_right + 2.0}]
+
+#          row  index  direction
+set channel_sides {
+    upper_top     0  0  1
+    upper_bottom  0  1  -1
+    lower_top     1  0  1
+    lower_bottom  1  1  -1
+}
+foreach {channel row index direction} $channel_sides {
+    dict set channel_pins $channel [channel_pins [lindex $nets $row] $index]
+}
+
+# device strips and their nets
+foreach {name kind width length fingers} $sizes {
+    dict set size $name [list $kind $width $length $fingers]
+}
+lassign [dict get $size XDX] kind pair_width pair_length pair_fingers
+if {[dict get $size XDY] ne [dict get $size XDX]} {error "XDX and XDY must be equal"}
+if {$pair_fingers % 4} {error "XDX needs a multiple of four fingers"}
+set device_nets {F XP YP VA}
+foreach {name drain gate source} $switches {
+    foreach net [list $drain $source] {
+        if {$net ni $device_nets} {lappend device_nets $net}
+    }
+}
+
+# A named net that has pins in two channels, or pins and a device, gets a
+# Metal3 riser right of the array. A link between the rows rises between two
+# columns of the array instead.
+set named_nets {}
+foreach {name units from to} $chains {
+    foreach net [list $from $to] {
+        if {$net ne "VSS" && $net ni $named_nets} {lappend named_nets $net}
+    }
+}
+set exits {}
+set risers {}
+foreach net $named_nets {
+    set places [expr {$net in $device_nets}]
+    dict for {channel pins} $channel_pins {
+        if {[dict exists $pins $net]} {incr places}
+    }
+    if {$places > 1} {
+        dict set riser_x $net [expr {$zone_x0 + [llength $risers] * $riser_pitch}]
+        lappend risers $net
+        dict set exits $net [list [dict get $riser_x $net]]
+    }
+}
+set zone_right [expr {$zone_x0 + max([llength $risers] - 1, 0) * $riser_pitch}]
+set facing [dict get $channel_pins lower_top]
+dict for {net xs} [dict get $channel_pins upper_bottom] {
+    if {$net ni $named_nets && [dict exists $facing $net]} {
+        set x [expr {[lindex $xs 0] + $bar_pitch / 2.0}]
+        dict set local_x $net $x
+        dict set exits $net [list $x]
+    }
+}
+
+foreach {channel row index direction} $channel_sides {
+    dict set channel_tracks $channel [assign_tracks [dict get $channel_pins $channel] $exits]
 }
 
 # ----------------------------------------------------------------------------
 # Device cells
 # ----------------------------------------------------------------------------
-set core_columns [plan_array core]
-set trim_columns [plan_array trim]
-set trim_bar_length [expr {$unit_length * [lindex [dict get $arrays trim] 0]}]
-
-set core_bar [magic::gencell_makecell sg13g2::rppd w $bar_width l $unit_length \
-    nx [llength $core_columns] bar 0 guard 0 doports 0]
-set trim_bar [magic::gencell_makecell sg13g2::rppd w $bar_width l $trim_bar_length \
-    nx [llength $trim_columns] bar 0 guard 0 doports 0]
-
-# DTMOST pair, ten fingers of 5 um in the order dummy X X Y Y Y Y X X dummy
-set pair [magic::gencell_makecell sg13g2::sg13_lv_pmos w 5 l 0.5 nf 10 guard 1 \
-    conn_gates 1 viagate 0 doports 0]
-set force_switch [magic::gencell_makecell sg13g2::sg13_lv_nmos w 5 l 0.13 nf 2 \
-    guard 0 conn_gates 1 viagate 0 doports 0]
-set sense_switch [magic::gencell_makecell sg13g2::sg13_lv_nmos w 1.5 l 0.13 nf 2 \
-    guard 0 conn_gates 1 viagate 0 doports 0]
-foreach {name drain gate source width length} $trim_switches {
-    dict set trim_cells $name [magic::gencell_makecell sg13g2::sg13_lv_nmos \
-        w $width l $length nf 1 guard 0 viagate 0 doports 0]
+set unit_bar [magic::gencell_makecell sg13g2::rppd w $unit_width l $unit_length \
+    nx $columns bar 0 guard 0 doports 0]
+set pair_cell [magic::gencell_makecell sg13g2::sg13_lv_pmos \
+    w [expr {$pair_width / $pair_fingers}] l $pair_length nf [expr {2 * $pair_fingers + 2}] \
+    guard 1 conn_gates 1 viagate 0 doports 0]
+foreach {name drain gate source} $switches {
+    lassign [dict get $size $name] kind width length fingers
+    dict set switch_cell $name [magic::gencell_makecell sg13g2::sg13_lv_$kind \
+        w [expr {$width / $fingers}] l $length nf $fingers guard 0 conn_gates 1 topc 0 \
+        viagate 0 doports 0]
 }
 
 cellname create cabvor_core
@@ -282,210 +399,226 @@ box values 0 0 0 0
 # ----------------------------------------------------------------------------
 # Floorplan
 # ----------------------------------------------------------------------------
-# The trim array sits at the bottom left and the core array spans the whole
-# width above it. The switches fill the space right of the trim array.
-set bar_x0      2.5
-set core_right  [expr {$bar_x0 + ([llength $core_columns] - 1) * $bar_pitch}]
-set trim_right  [expr {$bar_x0 + ([llength $trim_columns] - 1) * $bar_pitch}]
-set ring_right  [expr {$core_right + 5.0}]
-set vb_x        [expr {$core_right + 2.0}]
-set mid_x       [expr {$trim_right + 2.5}]
-set swap_x      [expr {$core_right - 43.0}]
-set f_x         [expr {$swap_x - 18.5}]
-set trim_x0     [expr {$trim_right + 9.0}]
-set trim_step   4.0
-
-set k 0
-foreach {name drain gate source width length} $trim_switches {
-    dict set switch_x $name [expr {$trim_x0 + $k * $trim_step}]
-    incr k
+# From the bottom: devices, their Metal3 levels, then the two bar rows with a
+# channel on each side and tie rails between the channels.
+proc depth {channel} {
+    global channel_tracks
+    return [channel_height [lindex [dict get $channel_tracks $channel] 0]]
 }
 
-# exits of the channels
-set trim_bottom_exits [dict create MID $mid_x F $f_x]
-foreach {name drain gate source width length} $trim_switches {
-    dict set trim_bottom_exits $drain [expr {[dict get $switch_x $name] - 0.69}]
-}
-set core_bottom_exits [dict create VRAW [expr {$core_right + 1.0}] VB $vb_x VA $swap_x MID $mid_x]
-set core_top_exits    [dict create VB $vb_x]
+set pad_offset    0.24
+set ring_bottom   0.0
+set device_y      [expr {$ring_bottom + 9.5}]
+set level_y0      [expr {$device_y + 5.0}]
+set level_top     [expr {$level_y0 + ([llength $device_nets] - 1) * $level_pitch}]
+set lower_rail    [expr {$level_top + 2.0}]
+set lower_pad_bottom [expr {$lower_rail + [depth lower_bottom]}]
+set lower_y       [expr {$lower_pad_bottom + $unit_length / 2.0 + $pad_offset}]
+set lower_pad_top [expr {$lower_y + $unit_length / 2.0 + $pad_offset}]
+set middle_rail   [expr {$lower_pad_top + [depth lower_top]}]
+set upper_pad_bottom [expr {$middle_rail + [depth upper_bottom]}]
+set upper_y       [expr {$upper_pad_bottom + $unit_length / 2.0 + $pad_offset}]
+set upper_pad_top [expr {$upper_y + $unit_length / 2.0 + $pad_offset}]
+set ring_top      [expr {$upper_pad_top + [depth upper_top]}]
+set ring_right    [expr {$zone_right + 2.0}]
 
-set pad_offset 0.24
-set ring_bottom     0.0
-set trim_pad_bottom [expr {$ring_bottom + [channel_height [channel_depth $trim_columns bottom $bar_x0 $trim_bottom_exits]]}]
-set trim_y          [expr {$trim_pad_bottom + $trim_bar_length / 2.0 + $pad_offset}]
-set trim_pad_top    [expr {$trim_y + $trim_bar_length / 2.0 + $pad_offset}]
-set middle_rail     [expr {$trim_pad_top + [channel_height [channel_depth $trim_columns top $bar_x0 {}]]}]
-set core_pad_bottom [expr {$middle_rail + [channel_height [channel_depth $core_columns bottom $bar_x0 $core_bottom_exits]]}]
-set core_y          [expr {$core_pad_bottom + $unit_length / 2.0 + $pad_offset}]
-set core_pad_top    [expr {$core_y + $unit_length / 2.0 + $pad_offset}]
-set ring_top        [expr {$core_pad_top + [channel_height [channel_depth $core_columns top $bar_x0 $core_top_exits]]}]
-
-set trim_row_y      [expr {$trim_pad_bottom + 4.0}]
-set swap_y          [expr {$trim_row_y + 30.0}]
-
-# ----------------------------------------------------------------------------
-# Resistor arrays
-# ----------------------------------------------------------------------------
-place $core_bar [expr {($bar_x0 + $core_right) / 2.0}] $core_y
-place $trim_bar [expr {($bar_x0 + $trim_right) / 2.0}] $trim_y
-
-draw_channel trim_bottom $trim_columns bottom $bar_x0 $trim_pad_bottom -1 $ring_bottom $trim_bottom_exits
-draw_channel trim_top    $trim_columns top    $bar_x0 $trim_pad_top     1 $middle_rail {}
-draw_channel core_bottom $core_columns bottom $bar_x0 $core_pad_bottom -1 $middle_rail $core_bottom_exits
-draw_channel core_top    $core_columns top    $bar_x0 $core_pad_top     1 $ring_top    $core_top_exits
-
-# VB joins its two channels beside the core array
-set vb_low  [dict get $track_y core_bottom,VB]
-set vb_high [dict get $track_y core_top,VB]
-vwire m3 $vb_x $vb_low $vb_high
-via via2 $vb_x $vb_low
-via via2 $vb_x $vb_high
-pin VB   m2 [expr {$vb_x - 0.6}] $vb_low
-pin VRAW m2 [expr {$core_right + 0.8}] [dict get $track_y core_bottom,VRAW]
-
-# MID from the end of R_S down to the trim branches
-set mid_high [dict get $track_y core_bottom,MID]
-set mid_low  [dict get $track_y trim_bottom,MID]
-vwire m3 $mid_x $mid_low $mid_high
-via via2 $mid_x $mid_low
-via via2 $mid_x $mid_high
-
-# ----------------------------------------------------------------------------
-# Trim switches
-# ----------------------------------------------------------------------------
-# Sources at F on the right, drains on the left, gates labelled at the top.
-foreach {name drain gate source width length} $trim_switches {
-    set x [dict get $switch_x $name]
-    place [dict get $trim_cells $name] $x [expr {$trim_row_y + $width / 2.0}]
-    foreach net [list $drain $source] dx {-0.69 0.69} {
-        set strip_x [expr {$x + $dx}]
-        set turn_y [expr {$trim_row_y - 1.0}]
-        vwire m2 $strip_x [expr {$trim_row_y + 0.1}] $turn_y 0.2
-        via via2 $strip_x $turn_y
-        vwire m3 $strip_x $turn_y [dict get $track_y trim_bottom,$net]
-        via via2 $strip_x [dict get $track_y trim_bottom,$net]
-    }
-    set gate_pad_y [expr {$trim_row_y + $width + 0.22}]
-    rect m1 [expr {$x - 0.48}] [expr {$gate_pad_y - 0.08}] [expr {$x + 0.48}] [expr {$gate_pad_y + 0.08}]
-    pin $gate m1 $x $gate_pad_y
+set level 0
+foreach net $device_nets {
+    dict set level_y $net [expr {$level_y0 + $level * $level_pitch}]
+    incr level
 }
 
-set trim_ring_left  [expr {$trim_x0 - 3.0}]
-set trim_ring_right [expr {[dict get $switch_x XST0] + 3.0}]
-box values $trim_ring_left [expr {$trim_row_y - 2.5}] $trim_ring_right [expr {$trim_row_y + 9.5}]
-sg13g2::subconn_guard_draw
-vwire m1 $trim_ring_left $ring_bottom [expr {$trim_row_y - 2.5}] 0.16
+# ----------------------------------------------------------------------------
+# Resistor array
+# ----------------------------------------------------------------------------
+set array_x [expr {($bar_x0 + $array_right) / 2.0}]
+place $unit_bar $array_x $upper_y
+place $unit_bar $array_x $lower_y
 
-# ----------------------------------------------------------------------------
-# DTMOST pair and swap switches
-# ----------------------------------------------------------------------------
-# X switches on the left and Y switches on the right, mirrored about the
-# pair: force to R1, force to node A, Kelvin sense, pair, and back out.
-#          cell          dx      width  outer  middle  gate
-set swap_devices [list \
-    $force_switch  -13.87  5     F      XP      GXF \
-    $force_switch  -10.55  5     VA     XP      GXA \
-    $sense_switch   -7.23  1.5   VS     XP      GXA \
-    $sense_switch    7.23  1.5   VS     YP      GYA \
-    $force_switch   10.55  5     VA     YP      GYA \
-    $force_switch   13.87  5     F      YP      GYF \
+set channel_rows [dict create \
+    upper_top    [list $upper_pad_top    $ring_top] \
+    upper_bottom [list $upper_pad_bottom $middle_rail] \
+    lower_top    [list $lower_pad_top    $middle_rail] \
+    lower_bottom [list $lower_pad_bottom $lower_rail] \
 ]
-
-set bus_level {F 0 VS 1 XP 2 YP 3 VA 4}
-proc bus_y {net} {
-    global swap_y bus_level
-    return [expr {$swap_y + 5.0 + [dict get $bus_level $net] * 0.8}]
+foreach {channel row index direction} $channel_sides {
+    lassign [dict get $channel_rows $channel] pad_y rail_y
+    draw_channel $channel [dict get $channel_pins $channel] \
+        [lindex [dict get $channel_tracks $channel] 1] [lindex $nets $row] $index \
+        $pad_y $direction $rail_y
 }
-set gate_y [expr {$swap_y - 5.0}]
 
-place $pair $swap_x $swap_y
-set bus_x {}
-set bus_ends [dict create VA $swap_x F $f_x]
+# links between the rows
+dict for {net x} $local_x {
+    set y1 [dict get $track_y upper_bottom,$net]
+    set y2 [dict get $track_y lower_top,$net]
+    vwire m3 $x $y1 $y2
+    via via2 $x $y1
+    via via2 $x $y2
+}
 
-# pair: drains and gates to VSS through the rails and the n-well ring
-for {set k 0} {$k <= 10} {incr k} {
-    set x [expr {$swap_x - 4.40 + 0.88 * $k}]
-    switch $k {
-        2 - 8   {set net XP}
-        4 - 6   {set net YP}
-        default {set net VSS}
-    }
-    if {$net eq "VSS"} {
-        rect m1 [expr {$x - 0.15}] [expr {$swap_y + 2.40}] [expr {$x + 0.15}] [expr {$swap_y + 2.66}]
-        rect m1 [expr {$x - 0.15}] [expr {$swap_y - 2.66}] [expr {$x + 0.15}] [expr {$swap_y - 2.40}]
+# ----------------------------------------------------------------------------
+# DTMOST pair and switches
+# ----------------------------------------------------------------------------
+# X switches to the left of the pair, mirrored by the Y switches to the
+# right, then the trim switches, the row ending just left of the risers.
+# Every strip rises on Metal2 to the Metal3 level of its net.
+proc finger_pitch {length} {return [expr {$length + 0.38}]}
+
+proc switch_half {name} {
+    global size
+    lassign [dict get $size $name] kind width length fingers
+    return [expr {$fingers * [finger_pitch $length] / 2.0 + 0.15}]
+}
+
+proc strip_rise {x top net} {
+    global level_y strips
+    vwire m2 $x $top [dict get $level_y $net] 0.2
+    dict lappend strips $net $x
+}
+
+foreach {name drain gate source} $switches {
+    dict set switch_nets $name [list $drain $gate $source]
+}
+
+set pair_gap     3.0
+set switch_gap   1.5
+set gate_y       [expr {$device_y - 5.0}]
+set pitch        [finger_pitch $pair_length]
+set finger_count [expr {2 * $pair_fingers + 2}]
+set pair_half    [expr {$finger_count / 2.0 * $pitch + 0.97}]
+
+set left  [expr {-$pair_half - $pair_gap}]
+set right [expr {$pair_half + $pair_gap}]
+set row_plan {}
+foreach {x_side y_side} {XSXA XSYA XSXF XSYF} {
+    if {[dict get $size $x_side] ne [dict get $size $y_side]} {error "$x_side and $y_side must be equal"}
+    set half [switch_half $x_side]
+    lappend row_plan $x_side [expr {$left - $half}] $y_side [expr {$right + $half}]
+    set left  [expr {$left - 2 * $half - $switch_gap}]
+    set right [expr {$right + 2 * $half + $switch_gap}]
+}
+set right [expr {$right - $switch_gap + $pair_gap}]
+foreach name {XST0 XST1 XST2 XST3 XST4 XST5} {
+    set half [switch_half $name]
+    lappend row_plan $name [expr {$right + $half}]
+    set right [expr {$right + 2 * $half + $switch_gap}]
+}
+set pair_x        [expr {$zone_x0 - 4.0 - ($right - $switch_gap)}]
+set swap_left     [expr {$pair_x + $left + $switch_gap}]
+set devices_right [expr {$pair_x + $right - $switch_gap}]
+
+# pair fingers dummy, X, Y, X, dummy; each source is shared by two fingers
+# of one device
+place $pair_cell $pair_x $device_y
+set finger_width [expr {$pair_width / $pair_fingers}]
+set strip_top [expr {$device_y + $finger_width / 2.0 - 0.1}]
+set quarter [expr {$pair_fingers / 2}]
+set order [concat DUMMY [lrepeat $quarter XP] [lrepeat $pair_fingers YP] [lrepeat $quarter XP] DUMMY]
+for {set k 0} {$k <= $finger_count} {incr k} {
+    set x [expr {$pair_x + ($k - $finger_count / 2.0) * $pitch}]
+    if {$k % 2 || $k == 0 || $k == $finger_count} {
+        rect m1 [expr {$x - 0.15}] $strip_top [expr {$x + 0.15}] [expr {$strip_top + 0.26}]
+        rect m1 [expr {$x - 0.15}] [expr {2 * $device_y - $strip_top}] \
+                [expr {$x + 0.15}] [expr {2 * $device_y - $strip_top - 0.26}]
     } else {
-        vwire m2 $x [expr {$swap_y + 2.4}] [bus_y $net] 0.2
-        dict lappend bus_x $net $x
+        strip_rise $x $strip_top [lindex $order $k]
     }
-}
-foreach side {-1 1} {
-    rect m1 [expr {$swap_x + $side * 4.99}] [expr {$swap_y + 2.64}] [expr {$swap_x + $side * 4.40}] [expr {$swap_y + 2.80}]
-    rect m1 [expr {$swap_x + $side * 4.99}] [expr {$swap_y - 2.80}] [expr {$swap_x + $side * 4.40}] [expr {$swap_y - 2.64}]
 }
 
-# switches
-foreach {cell dx width outer middle gate} $swap_devices {
-    set x [expr {$swap_x + $dx}]
-    place $cell $x $swap_y
-    set strip_top [expr {$swap_y + $width / 2.0 - 0.1}]
-    foreach strip_dx {-0.51 0 0.51} {
-        set net [expr {$strip_dx == 0 ? $middle : $outer}]
-        vwire m2 [expr {$x + $strip_dx}] $strip_top [bus_y $net] 0.2
-        dict lappend bus_x $net [expr {$x + $strip_dx}]
+# gate rails to the n-well ring, which is tied to VSS
+set rail_x [expr {$finger_count / 2.0 * $pitch}]
+set rail_y [expr {$finger_width / 2.0 + 0.14}]
+foreach side {-1 1} {
+    foreach level {1 -1} {
+        rect m1 [expr {$pair_x + $side * $rail_x}] [expr {$device_y + $level * $rail_y}] \
+                [expr {$pair_x + $side * ($rail_x + 0.59)}] [expr {$device_y + $level * ($rail_y + 0.16)}]
     }
-    set rail_y [expr {$swap_y - $width / 2.0 - 0.22}]
-    set via_y  [expr {$rail_y - 0.75}]
-    rect m1 [expr {$x - 0.15}] [expr {$via_y - 0.15}] [expr {$x + 0.15}] [expr {$rail_y + 0.08}]
+}
+
+# switches, drain on the outer strips and gate brought down to its label
+foreach {name x} $row_plan {
+    set x [expr {$pair_x + $x}]
+    place [dict get $switch_cell $name] $x $device_y
+    lassign [dict get $size $name] kind width length fingers
+    lassign [dict get $switch_nets $name] drain gate source
+    set finger_width [expr {$width / $fingers}]
+    set pitch [finger_pitch $length]
+    set strip_top [expr {$device_y + $finger_width / 2.0 - 0.1}]
+    for {set k 0} {$k <= $fingers} {incr k} {
+        strip_rise [expr {$x + ($k - $fingers / 2.0) * $pitch}] $strip_top [expr {$k % 2 ? $source : $drain}]
+    }
+    set gate_rail [expr {$device_y - $finger_width / 2.0 - 0.22}]
+    set via_y [expr {$gate_rail - 0.75}]
+    rect m1 [expr {$x - 0.15}] [expr {$via_y - 0.15}] [expr {$x + 0.15}] [expr {$gate_rail + 0.08}]
     via via1 $x $via_y
     vwire m2 $x $via_y $gate_y
-    dict lappend gate_x $gate $x
+    pin $gate m2 $x $gate_y
 }
 
-# buses over the row
-dict for {net xs} $bus_x {
-    set y [bus_y $net]
-    set ends $xs
-    if {[dict exists $bus_ends $net]} {lappend ends [dict get $bus_ends $net]}
-    hwire m3 [tcl::mathfunc::min {*}$ends] [tcl::mathfunc::max {*}$ends] $y
+# levels, each joined to its riser on Metal4
+set via3_x [expr {$devices_right + 1.0}]
+dict for {net xs} $strips {
+    set y [dict get $level_y $net]
+    set high [expr {[dict exists $riser_x $net] ? $via3_x : [lmax $xs]}]
+    hwire m3 [lmin $xs] $high $y
     foreach x $xs {via via2 $x $y}
-}
-foreach net {VS XP YP} {pin $net m3 [expr {$swap_x + ($net eq "XP" ? -12.0 : ($net eq "YP" ? 12.0 : 0.0))}] [bus_y $net]}
-pin VA m3 [expr {$swap_x + 5.0}] [bus_y VA]
-
-# node A from R2A and F to the trim switches
-vwire m3 $swap_x [bus_y VA] [dict get $track_y core_bottom,VA]
-via via2 $swap_x [dict get $track_y core_bottom,VA]
-vwire m3 $f_x [bus_y F] [dict get $track_y trim_bottom,F]
-via via2 $f_x [dict get $track_y trim_bottom,F]
-
-# gate lines below the row
-dict for {net xs} $gate_x {
-    if {[llength $xs] > 1} {
-        hwire m3 [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] $gate_y
-        foreach x $xs {via via2 $x $gate_y}
-        pin $net m3 [expr {([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 2.0}] $gate_y
-    } else {
-        pin $net m2 [lindex $xs 0] $gate_y
+    if {[dict exists $riser_x $net]} {
+        hwire m4 $via3_x [dict get $riser_x $net] $y
+        via via3 $via3_x $y
+        via via3 [dict get $riser_x $net] $y
     }
 }
+pin XP m3 [expr {$pair_x - 2.0}] [dict get $level_y XP]
+pin YP m3 [expr {$pair_x + 2.0}] [dict get $level_y YP]
+pin VA m3 [expr {$pair_x}] [dict get $level_y VA]
 
-# substrate ring of the switches, n-well ring strapped to it
-set swap_ring_left  [expr {$swap_x - 17.0}]
-set swap_ring_right [expr {$swap_x + 17.0}]
-box values $swap_ring_left [expr {$swap_y - 6.5}] $swap_ring_right [expr {$swap_y + 4.4}]
-sg13g2::subconn_guard_draw
-vwire m1 $swap_x [expr {$swap_y - 6.5}] [expr {$swap_y - 3.09}] 0.16
-hwire m1 $swap_ring_right $ring_right $swap_y 0.16
+# ----------------------------------------------------------------------------
+# Risers
+# ----------------------------------------------------------------------------
+foreach net $risers {
+    set x [dict get $riser_x $net]
+    set ys {}
+    foreach {channel row index direction} $channel_sides {
+        if {[dict exists $track_y $channel,$net]} {
+            set y [dict get $track_y $channel,$net]
+            lappend ys $y
+            via via2 $x $y
+        }
+    }
+    if {[dict exists $level_y $net]} {lappend ys [dict get $level_y $net]}
+    vwire m3 $x [lmin $ys] [lmax $ys]
+}
+
+foreach net {VB VRAW} {
+    foreach {channel row index direction} $channel_sides {
+        if {[dict exists $track_y $channel,$net]} {
+            set x [lindex [dict get $channel_pins $channel $net] 0]
+            pin $net m2 $x [dict get $track_y $channel,$net]
+            break
+        }
+    }
+}
 
 # ----------------------------------------------------------------------------
 # Substrate ties
 # ----------------------------------------------------------------------------
-box values 0 $ring_bottom $ring_right $ring_top
+set device_ring_left  [expr {$swap_left - 1.5}]
+set device_ring_right [expr {$devices_right + 1.5}]
+set ring_left [expr {min($device_ring_left - 2.0, 0.0)}]
+box values $device_ring_left [expr {$device_y - 6.5}] $device_ring_right [expr {$device_y + 4.4}]
 sg13g2::subconn_guard_draw
-box values 0.5 [expr {$middle_rail - 0.08}] [expr {$ring_right - 0.5}] [expr {$middle_rail + 0.08}]
-sg13g2::subconn_draw
-hwire m1 0 $ring_right $middle_rail 0.16
-pin VSS m1 $swap_x [expr {$swap_y - 5.5}]
+vwire m1 $pair_x [expr {$device_y - 6.5}] [expr {$device_y - 3.09}] 0.16
+vwire m1 $device_ring_right $ring_bottom [expr {$device_y - 6.5}] 0.16
+
+box values $ring_left $ring_bottom $ring_right $ring_top
+sg13g2::subconn_guard_draw
+foreach rail [list $lower_rail $middle_rail] {
+    box values [expr {$ring_left + 0.5}] [expr {$rail - 0.08}] [expr {$ring_right - 0.5}] [expr {$rail + 0.08}]
+    sg13g2::subconn_draw
+    hwire m1 $ring_left $ring_right $rail 0.16
+}
+pin VSS m1 [expr {$ring_left + 1.0}] $middle_rail
 
 # ----------------------------------------------------------------------------
 # Ports and output
