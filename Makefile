@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 CONFIG  := signoff/cabvor.toml
 PHASE   := build/phase/cabvor_phase.spice
 
-.PHONY: all logic sim mc trim blocks crossings startup-cases test signoff clean
+.PHONY: all logic layout sim mc trim blocks crossings startup-cases test signoff clean
 
 all: logic test
 
@@ -18,6 +18,21 @@ logic: $(PHASE)
 
 $(PHASE): rtl/cabvor_phase.sv scripts/synth_phase.py
 	$(PYTHON) scripts/synth_phase.py
+
+# ----------------------------------------------------------------------------
+# Layout of the reference core
+# ----------------------------------------------------------------------------
+# Magic draws the core, the EXTBlock layer is added afterwards, and the
+# project's own rule script measures LU.b and the wide-metal spacing.
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
+MAGICRC        := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+CORE_GDS       := build/layout/cabvor_core.gds
+
+layout:
+	rm -f $(CORE_GDS)
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/cabvor_core.tcl < /dev/null
+	$(KLAYOUT_PYTHON) scripts/gds_post.py $(CORE_GDS)
+	$(KLAYOUT_PYTHON) scripts/layout_rules.py $(CORE_GDS)
 
 # ----------------------------------------------------------------------------
 # Simulation
