@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 CONFIG  := signoff/cabvor.toml
 PHASE   := build/phase/cabvor_phase.spice
 
-.PHONY: all logic layout sim mc trim blocks crossings startup-cases test signoff clean
+.PHONY: all logic layout layout-picture sim mc trim blocks crossings startup-cases test signoff clean
 
 all: logic test
 
@@ -33,6 +33,9 @@ layout:
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/cabvor_core.tcl < /dev/null
 	$(KLAYOUT_PYTHON) scripts/gds_post.py $(CORE_GDS)
 	$(KLAYOUT_PYTHON) scripts/layout_rules.py $(CORE_GDS)
+
+layout-picture: layout
+	klayout -zz -r scripts/layout_picture.py -rd gds=$(CORE_GDS) -rd png=doc/cabvor_core_layout.png
 
 # ----------------------------------------------------------------------------
 # Simulation

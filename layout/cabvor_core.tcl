@@ -306,15 +306,75 @@ proc draw_channel {channel pins tracks nets index pad_y direction rail_y} {
 }
 
 # ----------------------------------------------------------------------------
-# Plan
+# Device row plan
 # ----------------------------------------------------------------------------
-set rows [plan_rows]
-set nets [plan_nets $rows]
+# X switches to the left of the pair, mirrored by the Y switches to the
+# right, then the trim switches. Offsets are from the centre of the pair.
+proc finger_pitch {length} {return [expr {$length + 0.38}]}
+
+proc switch_half {name} {
+    global size
+    lassign [dict get $size $name] kind width length fingers
+    return [expr {$fingers * [finger_pitch $length] / 2.0 + 0.15}]
+}
+
+# a finger width off the 10 nm grid gets no contacts from the generator
+foreach {name kind width length fingers} $sizes {
+    dict set size $name [list $kind $width $length $fingers]
+    set finger_nm [expr {1000.0 * $width / $fingers}]
+    if {abs($finger_nm - 10 * round($finger_nm / 10)) > 1e-6} {error "$name: finger width off the 10 nm grid"}
+}
+foreach {name drain gate source} $switches {
+    dict set switch_nets $name [list $drain $gate $source]
+}
+lassign [dict get $size XDX] kind pair_width pair_length pair_fingers
+if {[dict get $size XDY] ne [dict get $size XDX]} {error "XDX and XDY must be equal"}
+if {$pair_fingers % 4} {error "XDX needs a multiple of four fingers"}
+
+set pair_gap     3.0
+set switch_gap   1.5
+set pair_pitch   [finger_pitch $pair_length]
+set finger_count [expr {2 * $pair_fingers + 2}]
+set pair_half    [expr {$finger_count / 2.0 * $pair_pitch + 0.97}]
+
+set left  [expr {-$pair_half - $pair_gap}]
+set right [expr {$pair_half + $pair_gap}]
+set row_plan {}
+foreach {x_side y_side} {XSXA XSYA XSXF XSYF} {
+    if {[dict get $size $x_side] ne [dict get $size $y_side]} {error "$x_side and $y_side must be equal"}
+    set half [switch_half $x_side]
+    lappend row_plan $x_side [expr {$left - $half}] $y_side [expr {$right + $half}]
+    set left  [expr {$left - 2 * $half - $switch_gap}]
+    set right [expr {$right + 2 * $half + $switch_gap}]
+}
+set right [expr {$right - $switch_gap + $pair_gap}]
+foreach name {XST0 XST1 XST2 XST3 XST4 XST5} {
+    set half [switch_half $name]
+    lappend row_plan $name [expr {$right + $half}]
+    set right [expr {$right + 2 * $half + $switch_gap}]
+}
+
+set device_nets {F XP YP VA}
+foreach {name drain gate source} $switches {
+    foreach net [list $drain $source] {
+        if {$net ni $device_nets} {lappend device_nets $net}
+    }
+}
+
+# ----------------------------------------------------------------------------
+# Array plan
+# ----------------------------------------------------------------------------
+# From the left: the device row, the risers, then the bar array. Chains
+# start and end near the left end of the rows, close to the risers.
+set rows    [plan_rows]
+set nets    [plan_nets $rows]
 set columns [llength [lindex $rows 0]]
 
-set bar_x0      2.5
-set array_right [expr {$bar_x0 + ($columns - 1) * $bar_pitch}]
-set zone_x0     [expr {$array_right + 2.0}]
+set ring_left     0.0
+set pair_x        [expr {$ring_left + 3.5 - $left - $switch_gap}]
+set swap_left     [expr {$pair_x + $left + $switch_gap}]
+set devices_right [expr {$pair_x + $right - $switch_gap}]
+set zone_x0       [expr {$devices_right + 4.0}]
 
 #          row  index  direction
 set channel_sides {
@@ -323,26 +383,9 @@ set channel_sides {
     lower_top     1  0  1
     lower_bottom  1  1  -1
 }
-foreach {channel row index direction} $channel_sides {
-    dict set channel_pins $channel [channel_pins [lindex $nets $row] $index]
-}
-
-# device strips and their nets
-foreach {name kind width length fingers} $sizes {
-    dict set size $name [list $kind $width $length $fingers]
-}
-lassign [dict get $size XDX] kind pair_width pair_length pair_fingers
-if {[dict get $size XDY] ne [dict get $size XDX]} {error "XDX and XDY must be equal"}
-if {$pair_fingers % 4} {error "XDX needs a multiple of four fingers"}
-set device_nets {F XP YP VA}
-foreach {name drain gate source} $switches {
-    foreach net [list $drain $source] {
-        if {$net ni $device_nets} {lappend device_nets $net}
-    }
-}
 
 # A named net that has pins in two channels, or pins and a device, gets a
-# Metal3 riser right of the array. A link between the rows rises between two
+# Metal3 riser beside the array. A link between the rows rises between two
 # columns of the array instead.
 set named_nets {}
 foreach {name units from to} $chains {
@@ -350,20 +393,30 @@ foreach {name units from to} $chains {
         if {$net ne "VSS" && $net ni $named_nets} {lappend named_nets $net}
     }
 }
-set exits {}
+foreach {channel row index direction} $channel_sides {
+    foreach pair [lindex $nets $row] {dict set present $channel [lindex $pair $index] 1}
+}
 set risers {}
 foreach net $named_nets {
     set places [expr {$net in $device_nets}]
-    dict for {channel pins} $channel_pins {
-        if {[dict exists $pins $net]} {incr places}
+    dict for {channel names} $present {
+        if {[dict exists $names $net]} {incr places}
     }
     if {$places > 1} {
         dict set riser_x $net [expr {$zone_x0 + [llength $risers] * $riser_pitch}]
         lappend risers $net
-        dict set exits $net [list [dict get $riser_x $net]]
     }
 }
-set zone_right [expr {$zone_x0 + max([llength $risers] - 1, 0) * $riser_pitch}]
+set zone_right  [expr {$zone_x0 + max([llength $risers] - 1, 0) * $riser_pitch}]
+set bar_x0      [expr {$zone_right + 2.5}]
+set array_right [expr {$bar_x0 + ($columns - 1) * $bar_pitch}]
+set ring_right  [expr {$array_right + 2.5}]
+
+foreach {channel row index direction} $channel_sides {
+    dict set channel_pins $channel [channel_pins [lindex $nets $row] $index]
+}
+set exits {}
+dict for {net x} $riser_x {dict set exits $net [list $x]}
 set facing [dict get $channel_pins lower_top]
 dict for {net xs} [dict get $channel_pins upper_bottom] {
     if {$net ni $named_nets && [dict exists $facing $net]} {
@@ -372,7 +425,6 @@ dict for {net xs} [dict get $channel_pins upper_bottom] {
         dict set exits $net [list $x]
     }
 }
-
 foreach {channel row index direction} $channel_sides {
     dict set channel_tracks $channel [assign_tracks [dict get $channel_pins $channel] $exits]
 }
@@ -383,12 +435,12 @@ foreach {channel row index direction} $channel_sides {
 set unit_bar [magic::gencell_makecell sg13g2::rppd w $unit_width l $unit_length \
     nx $columns bar 0 guard 0 doports 0]
 set pair_cell [magic::gencell_makecell sg13g2::sg13_lv_pmos \
-    w [expr {$pair_width / $pair_fingers}] l $pair_length nf [expr {2 * $pair_fingers + 2}] \
+    w [expr {double($pair_width) / $pair_fingers}] l $pair_length nf $finger_count \
     guard 1 conn_gates 1 viagate 0 doports 0]
 foreach {name drain gate source} $switches {
     lassign [dict get $size $name] kind width length fingers
     dict set switch_cell $name [magic::gencell_makecell sg13g2::sg13_lv_$kind \
-        w [expr {$width / $fingers}] l $length nf $fingers guard 0 conn_gates 1 topc 0 \
+        w [expr {double($width) / $fingers}] l $length nf $fingers guard 0 conn_gates 1 topc 0 \
         viagate 0 doports 0]
 }
 
@@ -399,32 +451,31 @@ box values 0 0 0 0
 # ----------------------------------------------------------------------------
 # Floorplan
 # ----------------------------------------------------------------------------
-# From the bottom: devices, their Metal3 levels, then the two bar rows with a
-# channel on each side and tie rails between the channels.
+# From the bottom: the lower bar row with a channel on each side, a tie
+# rail, and the upper bar row with its channels. The device row, with its
+# Metal3 levels above it, is centred beside them.
 proc depth {channel} {
     global channel_tracks
     return [channel_height [lindex [dict get $channel_tracks $channel] 0]]
 }
 
-set pad_offset    0.24
-set ring_bottom   0.0
-set device_y      [expr {$ring_bottom + 9.5}]
-set level_y0      [expr {$device_y + 5.0}]
-set level_top     [expr {$level_y0 + ([llength $device_nets] - 1) * $level_pitch}]
-set lower_rail    [expr {$level_top + 2.0}]
-set lower_pad_bottom [expr {$lower_rail + [depth lower_bottom]}]
-set lower_y       [expr {$lower_pad_bottom + $unit_length / 2.0 + $pad_offset}]
-set lower_pad_top [expr {$lower_y + $unit_length / 2.0 + $pad_offset}]
-set middle_rail   [expr {$lower_pad_top + [depth lower_top]}]
+set pad_offset       0.24
+set ring_bottom      0.0
+set lower_pad_bottom [expr {$ring_bottom + [depth lower_bottom]}]
+set lower_y          [expr {$lower_pad_bottom + $unit_length / 2.0 + $pad_offset}]
+set lower_pad_top    [expr {$lower_y + $unit_length / 2.0 + $pad_offset}]
+set middle_rail      [expr {$lower_pad_top + [depth lower_top]}]
 set upper_pad_bottom [expr {$middle_rail + [depth upper_bottom]}]
-set upper_y       [expr {$upper_pad_bottom + $unit_length / 2.0 + $pad_offset}]
-set upper_pad_top [expr {$upper_y + $unit_length / 2.0 + $pad_offset}]
-set ring_top      [expr {$upper_pad_top + [depth upper_top]}]
-set ring_right    [expr {$zone_right + 2.0}]
+set upper_y          [expr {$upper_pad_bottom + $unit_length / 2.0 + $pad_offset}]
+set upper_pad_top    [expr {$upper_y + $unit_length / 2.0 + $pad_offset}]
+set ring_top         [expr {$upper_pad_top + [depth upper_top]}]
 
+set band_height [expr {6.5 + 5.0 + ([llength $device_nets] - 1) * $level_pitch}]
+set device_y    [expr {($ring_bottom + $ring_top - $band_height) / 2.0 + 6.5}]
+set gate_y      [expr {$device_y - 5.0}]
 set level 0
 foreach net $device_nets {
-    dict set level_y $net [expr {$level_y0 + $level * $level_pitch}]
+    dict set level_y $net [expr {$device_y + 5.0 + $level * $level_pitch}]
     incr level
 }
 
@@ -439,7 +490,7 @@ set channel_rows [dict create \
     upper_top    [list $upper_pad_top    $ring_top] \
     upper_bottom [list $upper_pad_bottom $middle_rail] \
     lower_top    [list $lower_pad_top    $middle_rail] \
-    lower_bottom [list $lower_pad_bottom $lower_rail] \
+    lower_bottom [list $lower_pad_bottom $ring_bottom] \
 ]
 foreach {channel row index direction} $channel_sides {
     lassign [dict get $channel_rows $channel] pad_y rail_y
@@ -460,63 +511,22 @@ dict for {net x} $local_x {
 # ----------------------------------------------------------------------------
 # DTMOST pair and switches
 # ----------------------------------------------------------------------------
-# X switches to the left of the pair, mirrored by the Y switches to the
-# right, then the trim switches, the row ending just left of the risers.
 # Every strip rises on Metal2 to the Metal3 level of its net.
-proc finger_pitch {length} {return [expr {$length + 0.38}]}
-
-proc switch_half {name} {
-    global size
-    lassign [dict get $size $name] kind width length fingers
-    return [expr {$fingers * [finger_pitch $length] / 2.0 + 0.15}]
-}
-
 proc strip_rise {x top net} {
     global level_y strips
     vwire m2 $x $top [dict get $level_y $net] 0.2
     dict lappend strips $net $x
 }
 
-foreach {name drain gate source} $switches {
-    dict set switch_nets $name [list $drain $gate $source]
-}
-
-set pair_gap     3.0
-set switch_gap   1.5
-set gate_y       [expr {$device_y - 5.0}]
-set pitch        [finger_pitch $pair_length]
-set finger_count [expr {2 * $pair_fingers + 2}]
-set pair_half    [expr {$finger_count / 2.0 * $pitch + 0.97}]
-
-set left  [expr {-$pair_half - $pair_gap}]
-set right [expr {$pair_half + $pair_gap}]
-set row_plan {}
-foreach {x_side y_side} {XSXA XSYA XSXF XSYF} {
-    if {[dict get $size $x_side] ne [dict get $size $y_side]} {error "$x_side and $y_side must be equal"}
-    set half [switch_half $x_side]
-    lappend row_plan $x_side [expr {$left - $half}] $y_side [expr {$right + $half}]
-    set left  [expr {$left - 2 * $half - $switch_gap}]
-    set right [expr {$right + 2 * $half + $switch_gap}]
-}
-set right [expr {$right - $switch_gap + $pair_gap}]
-foreach name {XST0 XST1 XST2 XST3 XST4 XST5} {
-    set half [switch_half $name]
-    lappend row_plan $name [expr {$right + $half}]
-    set right [expr {$right + 2 * $half + $switch_gap}]
-}
-set pair_x        [expr {$zone_x0 - 4.0 - ($right - $switch_gap)}]
-set swap_left     [expr {$pair_x + $left + $switch_gap}]
-set devices_right [expr {$pair_x + $right - $switch_gap}]
-
 # pair fingers dummy, X, Y, X, dummy; each source is shared by two fingers
 # of one device
 place $pair_cell $pair_x $device_y
-set finger_width [expr {$pair_width / $pair_fingers}]
+set finger_width [expr {double($pair_width) / $pair_fingers}]
 set strip_top [expr {$device_y + $finger_width / 2.0 - 0.1}]
 set quarter [expr {$pair_fingers / 2}]
 set order [concat DUMMY [lrepeat $quarter XP] [lrepeat $pair_fingers YP] [lrepeat $quarter XP] DUMMY]
 for {set k 0} {$k <= $finger_count} {incr k} {
-    set x [expr {$pair_x + ($k - $finger_count / 2.0) * $pitch}]
+    set x [expr {$pair_x + ($k - $finger_count / 2.0) * $pair_pitch}]
     if {$k % 2 || $k == 0 || $k == $finger_count} {
         rect m1 [expr {$x - 0.15}] $strip_top [expr {$x + 0.15}] [expr {$strip_top + 0.26}]
         rect m1 [expr {$x - 0.15}] [expr {2 * $device_y - $strip_top}] \
@@ -527,7 +537,7 @@ for {set k 0} {$k <= $finger_count} {incr k} {
 }
 
 # gate rails to the n-well ring, which is tied to VSS
-set rail_x [expr {$finger_count / 2.0 * $pitch}]
+set rail_x [expr {$finger_count / 2.0 * $pair_pitch}]
 set rail_y [expr {$finger_width / 2.0 + 0.14}]
 foreach side {-1 1} {
     foreach level {1 -1} {
@@ -542,7 +552,7 @@ foreach {name x} $row_plan {
     place [dict get $switch_cell $name] $x $device_y
     lassign [dict get $size $name] kind width length fingers
     lassign [dict get $switch_nets $name] drain gate source
-    set finger_width [expr {$width / $fingers}]
+    set finger_width [expr {double($width) / $fingers}]
     set pitch [finger_pitch $length]
     set strip_top [expr {$device_y + $finger_width / 2.0 - 0.1}]
     for {set k 0} {$k <= $fingers} {incr k} {
@@ -590,10 +600,13 @@ foreach net $risers {
     vwire m3 $x [lmin $ys] [lmax $ys]
 }
 
+# labels beside the first via of a track, on the side the track goes on
 foreach net {VB VRAW} {
     foreach {channel row index direction} $channel_sides {
         if {[dict exists $track_y $channel,$net]} {
             set x [lindex [dict get $channel_pins $channel $net] 0]
+            set high [lindex [dict get [lindex [dict get $channel_tracks $channel] 1] $net] 2]
+            set x [expr {$high > $x + 0.3 ? $x + 0.25 : $x - 0.25}]
             pin $net m2 $x [dict get $track_y $channel,$net]
             break
         }
@@ -603,9 +616,10 @@ foreach net {VB VRAW} {
 # ----------------------------------------------------------------------------
 # Substrate ties
 # ----------------------------------------------------------------------------
+# The tie rail stops short of the device row, whose own ring is strapped to
+# the outer ring below it.
 set device_ring_left  [expr {$swap_left - 1.5}]
 set device_ring_right [expr {$devices_right + 1.5}]
-set ring_left [expr {min($device_ring_left - 2.0, 0.0)}]
 box values $device_ring_left [expr {$device_y - 6.5}] $device_ring_right [expr {$device_y + 4.4}]
 sg13g2::subconn_guard_draw
 vwire m1 $pair_x [expr {$device_y - 6.5}] [expr {$device_y - 3.09}] 0.16
@@ -613,12 +627,10 @@ vwire m1 $device_ring_right $ring_bottom [expr {$device_y - 6.5}] 0.16
 
 box values $ring_left $ring_bottom $ring_right $ring_top
 sg13g2::subconn_guard_draw
-foreach rail [list $lower_rail $middle_rail] {
-    box values [expr {$ring_left + 0.5}] [expr {$rail - 0.08}] [expr {$ring_right - 0.5}] [expr {$rail + 0.08}]
-    sg13g2::subconn_draw
-    hwire m1 $ring_left $ring_right $rail 0.16
-}
-pin VSS m1 [expr {$ring_left + 1.0}] $middle_rail
+box values [expr {$bar_x0 - 1.0}] [expr {$middle_rail - 0.08}] [expr {$ring_right - 0.5}] [expr {$middle_rail + 0.08}]
+sg13g2::subconn_draw
+hwire m1 [expr {$bar_x0 - 1.5}] $ring_right $middle_rail 0.16
+pin VSS m1 $device_ring_right [expr {($ring_bottom + $device_y - 6.5) / 2.0}]
 
 # ----------------------------------------------------------------------------
 # Ports and output
