@@ -62,9 +62,8 @@ XCWIB   IBIAS VSS cparasitic c=5f
 XCWP1   PH1   VSS cparasitic c=15f
 XCWP2   PH2   VSS cparasitic c=15f
 
-* The extracted core needs KLU. With SPARSE the second state met a singular
-* matrix and stalled in true gmin stepping. Without the extracted capacitors
-* SPARSE converges to the same VRAW.
+* The extracted core needs KLU. With SPARSE the run at tt met a singular
+* matrix at a node inside a resistor chain and stalled in true gmin stepping.
 .options reltol=1e-4 method=gear klu
 
 .control
