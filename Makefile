@@ -29,6 +29,7 @@ MAGICRC        := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CORE_GDS       := build/layout/cabvor_core.gds
 
 layout:
+	@test -n "$(KLAYOUT_PYTHON)" || { echo "make: PYTHON_EXE names no Python with klayout" >&2; exit 1; }
 	rm -f $(CORE_GDS)
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/cabvor_core.tcl < /dev/null
 	$(KLAYOUT_PYTHON) scripts/gds_post.py $(CORE_GDS)

@@ -108,7 +108,9 @@ in `signoff/pending`, which CI prints at the end of its log.
 
 Besides `signoff`, the build uses ngspice with the kit's OSDI models, Yosys
 with its built-in `read_slang`, Icarus Verilog, GNU make and Python 3 with
-pytest. The kit is found under `$PDK_ROOT` (`ihp-sg13g2`).
+pytest. The core layout needs Magic and KLayout, whose Python module is taken
+from the interpreter named by `$PYTHON_EXE`. The kit is found under
+`$PDK_ROOT` (`ihp-sg13g2`).
 
 ## 4 Use
 
@@ -128,16 +130,20 @@ The other targets are listed below.
 | `make mc` | 300 mismatch samples of averaged VREF at typical and slow |
 | `make trim` | the 64-code search over five temperatures by the box method |
 | `make blocks` | switch, filter and open-loop start-up benches of the design review |
+| `make layout` | draws the reference core into `build/layout/` and measures LU.b and the wide-metal spacing |
+| `make layout-picture` | redraws `doc/cabvor_core_layout.png` from the core layout |
 | `make signoff` | `signoff run` on the whole configuration |
 
-CI runs `.ci/run`, which installs what it needs, builds the logic, runs
-`make test`, then `signoff run` on each configuration in `signoff/`.
+CI runs `.ci/run`, which installs what it needs, builds the logic and the
+core layout, runs `make test`, then `signoff run` on each configuration in
+`signoff/`.
 
 ## 5 Layout of the repository
 
 | Path | Contents |
 |---|---|
 | `cells/` | one SPICE subcircuit a block, and the levels `cabvor_analog` and `cabvor` |
+| `layout/` | Magic script that draws the reference core |
 | `rtl/` | phase generator |
 | `benches/` | ngspice decks of the sign-off and block benches |
 | `scripts/` | synthesis, trim search and post-processing, measurement code |
