@@ -15,12 +15,12 @@ set sizes {
     XSYA   nmos  16     0.13    4
     XSXF   nmos  1.3    0.13    2
     XSYF   nmos  1.3    0.13    2
-    XST0   nmos  1      0.13    1
-    XST1   nmos  1      0.13    1
-    XST2   nmos  1.5    0.13    1
-    XST3   nmos  2      0.13    1
-    XST4   nmos  3      0.13    1
-    XST5   nmos  4      0.13    2
+    XST0   nmos  2      0.13    1
+    XST1   nmos  2      0.13    1
+    XST2   nmos  3      0.13    1
+    XST3   nmos  4      0.13    2
+    XST4   nmos  6      0.13    2
+    XST5   nmos  8      0.13    2
 }
 
 # ----------------------------------------------------------------------------
