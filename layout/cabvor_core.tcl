@@ -102,12 +102,10 @@ proc via {type x y} {
     rect $type [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
 }
 
-# places a cell centred on x, y and returns its half width
+# places a cell centred on x, y
 proc place {cell x y} {
     box values 0 0 0 0
     getcell $cell child 0 0 parent [snap $x]um [snap $y]um
-    lassign [box values] x1 y1 x2 y2
-    return [expr {($x2 - $x1) / 2.0}]
 }
 
 proc pin {name layer x y} {
