@@ -29,8 +29,8 @@ XU1   n1 B  SUB cabvor_core_unit
 
 * DTMOST pair
 * Gate, drain and n-well are tied to VSS, so each source acts as a diode anode.
-XDX   VSS VSS XP VSS sg13_lv_pmos w=20u l=0.5u      $ 10 um2 for the pair mean, weak inversion at I_D1 (about 3 uA)
-XDY   VSS VSS YP VSS sg13_lv_pmos w=20u l=0.5u      $ as XDX
+XDX   VSS VSS XP VSS sg13_lv_pmos w=20u l=0.5u ng=4 $ 10 um2 for the pair mean, weak inversion at I_D1 (about 3 uA); four fingers as drawn
+XDY   VSS VSS YP VSS sg13_lv_pmos w=20u l=0.5u ng=4 $ as XDX
 
 * ----------------------------------------------------------------------------
 * Swap switches
@@ -65,7 +65,7 @@ XR2B6 r2b5 r2b6 VSS cabvor_core_r11
 XR2B7 r2b6 r2b7 VSS cabvor_core_r11
 XR2B8 r2b7 VSS  VSS cabvor_core_r11
 
-XR31  VRAW r31  VSS cabvor_core_r11                 $ 91 units, sets VRAW from the mirrored branch current
+XR31  VRAW r31  VSS cabvor_core_r11                 $ 96 units, centres VRAW between the fast and slow corners
 XR32  r31  r32  VSS cabvor_core_r11
 XR33  r32  r33  VSS cabvor_core_r11
 XR34  r33  r34  VSS cabvor_core_r11
@@ -75,7 +75,12 @@ XR37  r36  r37  VSS cabvor_core_r11
 XR38  r37  r38  VSS cabvor_core_r11
 XR39  r38  r39  VSS cabvor_core_unit
 XR310 r39  r310 VSS cabvor_core_unit
-XR311 r310 VSS  VSS cabvor_core_unit
+XR311 r310 r311 VSS cabvor_core_unit
+XR312 r311 r312 VSS cabvor_core_unit
+XR313 r312 r313 VSS cabvor_core_unit
+XR314 r313 r314 VSS cabvor_core_unit
+XR315 r314 r315 VSS cabvor_core_unit
+XR316 r315 VSS  VSS cabvor_core_unit
 
 * ----------------------------------------------------------------------------
 * R1 with trim
@@ -183,14 +188,5 @@ XH510 h59  h510 VSS cabvor_core_unit
 XH511 h510 h511 VSS cabvor_core_unit
 XH512 h511 s5   VSS cabvor_core_unit
 XST5  s5   TRIM5 F  VSS sg13_lv_nmos w=8u l=0.13u   $ seen at 7 %
-
-* ----------------------------------------------------------------------------
-* Wire loads
-* ----------------------------------------------------------------------------
-XCWA  VA  VSS cparasitic c=5f                        $ R2A and two switches
-XCWB  VB  VSS cparasitic c=8f                        $ R2B and the fixed part of R1
-XCWF  F   VSS cparasitic c=8f                        $ R1 foot to two switches
-XCWX  XP  VSS cparasitic c=10f                       $ anode to two switches
-XCWY  YP  VSS cparasitic c=10f                       $ as XP
 
 .ends cabvor_core

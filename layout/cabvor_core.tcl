@@ -44,7 +44,7 @@ set switches {
 # by its branch H and that branch's switch.
 #          units  from   to
 set chains {
-    R3     91     VRAW   VSS
+    R3     96     VRAW   VSS
     R2B    88     VB     VSS
     R2A    11     VA     VSS
     RF     3      VB     t0
