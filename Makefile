@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 CONFIG  := signoff/cabvor.toml
 PHASE   := build/phase/cabvor_phase.spice
 
-.PHONY: all logic layout layout-picture sim mc trim blocks crossings startup-cases test signoff clean
+.PHONY: all logic layout layout-picture sim mc split trim blocks crossings startup-cases test signoff clean
 
 all: logic test
 
@@ -41,18 +41,21 @@ layout-picture: layout
 # ----------------------------------------------------------------------------
 # Simulation
 # ----------------------------------------------------------------------------
-sim: logic
+sim: logic layout
 	$(SIGNOFF) sim $(CONFIG) dc --corner tt
 	$(SIGNOFF) sim $(CONFIG) tran --corner tt
 
-mc: logic
+mc: logic layout
 	$(SIGNOFF) sim $(CONFIG) dc --corner tt --samples 300
 	$(SIGNOFF) sim $(CONFIG) dc --corner slow --samples 300
 
-trim: logic
+split: logic
+	$(PYTHON) scripts/mismatch_split.py --samples 40 --corner tt
+
+trim: logic layout
 	$(SIGNOFF) sim $(CONFIG) trim --corner tt
 
-blocks: logic
+blocks: logic layout
 	$(SIGNOFF) sim $(CONFIG) switch --corner slow
 	$(SIGNOFF) sim $(CONFIG) switch --corner fast
 	$(SIGNOFF) sim $(CONFIG) filter --corner slow
@@ -65,18 +68,18 @@ blocks: logic
 # and passive ranges
 CROSSINGS := slow_hot,fast_cold_low,fast_hot_low,slow_fast_passives,fast_slow_passives
 
-crossings: logic
+crossings: logic layout
 	$(SIGNOFF) sim benches/crossings.toml switch filter startup_open stab dc --corner $(CROSSINGS) --samples 0 --out build/signoff/crossings
 
 # Start-up cases too long for CI, each at the slow corner on the sampled dies
 # of the start-up rows: a 1 ms ramp, RST_N held low until 80 us, and the clock
 # stopped until 80 us, the last two after a 20 us ramp.
-startup-cases: logic
+startup-cases: logic layout
 	$(SIGNOFF) sim $(CONFIG) startup --corner slow --samples 2 --at tramp=1m --out build/signoff/startup_ramp_1ms
 	$(SIGNOFF) sim $(CONFIG) startup --corner slow --samples 2 --at trst=80u --out build/signoff/startup_reset_late
 	$(SIGNOFF) sim $(CONFIG) startup --corner slow --samples 2 --at tclk=80u --out build/signoff/startup_clock_late
 
-signoff: logic
+signoff: logic layout
 	$(SIGNOFF) run $(CONFIG)
 
 # ----------------------------------------------------------------------------

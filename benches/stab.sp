@@ -62,7 +62,9 @@ IPROBE  0 VG DC 0 AC {itest}
 * Hints for the operating point, which otherwise falls back to source stepping
 .nodeset v(VG)={vdd-0.5} v(VB)=0.3 v(VA)=0.3 v(VRAW)=0.5
 
-.options reltol=1e-4 method=gear
+* KLU, because SPARSE stalls in gmin stepping on the extracted core's
+* resistor chains at the slow corner.
+.options reltol=1e-4 method=gear klu
 
 .control
 set num_threads=1

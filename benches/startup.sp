@@ -61,7 +61,9 @@ CLOAD VREF 0 2p
 ITAIL 0     VTAIL 1u
 XLOAD VSS   VREF VTAIL VTAIL sg13_lv_pmos w=4u l=1u
 
-.options reltol=1e-4 method=gear
+* KLU, because SPARSE stalls in gmin stepping on the extracted core's
+* resistor chains at the slow corner.
+.options reltol=1e-4 method=gear klu
 
 .control
 set num_threads=1

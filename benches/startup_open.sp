@@ -36,7 +36,9 @@ XMIRROR VDD   VG     VA IB VRAW IBIAS cabvor_mirror
 XCORE   VA VB VRAW XP YP GXA GXF GYA GYF TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 VSS cabvor_core
 XSTART  VDDS  VSS    VGST VB cabvor_startup
 
-.options reltol=1e-4 method=gear
+* KLU, because SPARSE stalls in gmin stepping on the extracted core's
+* resistor chains at the slow corner.
+.options reltol=1e-4 method=gear klu
 
 .control
 set num_threads=1

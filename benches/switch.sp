@@ -3,7 +3,9 @@ cabvor switch bench: swap switch on resistance and open-switch leakage
 * switch.sp   swap switch Ron and open-switch leakage
 * ============================================================================
 
-.options reltol=1e-4 method=gear
+* KLU, because SPARSE stalls in gmin stepping on the extracted core's
+* resistor chains at the slow corner.
+.options reltol=1e-4 method=gear klu
 
 * ----------------------------------------------------------------------------
 * Core in chop state 1, trim code 32

@@ -81,7 +81,9 @@ XLOAD VSS   VLOAD VTAIL VTAIL sg13_lv_pmos w=4u l=1u
 + v(xdut.xphase.ph1_chain_9)={vdd} v(xdut.xphase.ph2_chain_9)=0
 + v(xdut.xphase.ph1_chain_10)={vdd} v(xdut.xphase.ph2_chain_10)=0
 
-.options reltol=1e-4 method=gear
+* KLU, because SPARSE stalls in gmin stepping on the extracted core's
+* resistor chains at the slow corner.
+.options reltol=1e-4 method=gear klu
 
 .control
 set num_threads=1

@@ -2,8 +2,8 @@
 # ============================================================================
 # mismatch_split.py   sigma of averaged VREF by contributing block
 # ============================================================================
-"""Runs the dc bench on fixed-seed samples with mismatch left on in one group
-of devices only. Each group runs in its own copy of the project under
+"""Runs the dc bench on the schematic, on fixed-seed samples, with mismatch
+left on in one group of devices only. Each group runs in its own copy of the project under
 build/split, where every other kit device gets mm_ok=0. On rppd that switch
 does not remove the draw but fixes it at +1 sigma for every resistor, which
 shifts averaged VREF by a constant and leaves the sigma of the group alone.
@@ -80,7 +80,7 @@ def run_group(group, samples, corner):
     for path in (target / "cells").glob("cabvor_*.spice"):
         path.write_text(switch_off(path.read_text(), group, path.stem))
     result = subprocess.run(
-        ["signoff", "sim", "signoff/cabvor.toml", "dc", "--corner", corner,
+        ["signoff", "sim", "signoff/cabvor.toml", "dc", "--corner", corner, "--schematic",
          "--samples", str(samples), "--out", str(target / "runs")],
         cwd=target, capture_output=True, text=True)
     (target / "sim.log").write_text(result.stdout + result.stderr)
