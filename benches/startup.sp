@@ -1,6 +1,6 @@
 cabvor startup: supply ramp from zero with the clock running
 * ============================================================================
-* startup.sp   supply ramp from zero, then 110 us of chopping
+* startup.sp   supply ramp from zero, then 80 us of chopping
 * ============================================================================
 
 .include cells/cabvor_analog.spice
@@ -12,7 +12,7 @@ cabvor startup: supply ramp from zero with the clock running
 .param trst  = 0
 .param tclk  = 0
 .param code  = 32
-.csparam tstop = {max(tramp, max(trst, tclk)) + 110u}
+.csparam tstop = {max(tramp, max(trst, tclk)) + 80u}
 .param b0 = {floor(code/1)  - 2*floor(code/2)}
 .param b1 = {floor(code/2)  - 2*floor(code/4)}
 .param b2 = {floor(code/4)  - 2*floor(code/8)}
@@ -70,7 +70,10 @@ set num_threads=1
 option noinit
 set filetype=binary
 save v(vref) v(vdd)
-tran 5n $&tstop 0 20n
+* The run starts from zero on every node with uic, as a power-up does. The
+* operating point of the unpowered circuit is undetermined, and its
+* fallback left the filter's output resistor at an absurd internal voltage.
+tran 5n $&tstop 0 20n uic
 write startup.raw
 rusage all
 .endc

@@ -33,12 +33,13 @@ VSINK   VG    VGST   DC 0
 VIB     IB    VB     DC 0
 VBIAS   IBIAS 0      DC 0.4
 XMIRROR VDD   VG     VA IB VRAW IBIAS cabvor_mirror
-XCORE   VA VB VRAW XP YP GXA GXF GYA GYF TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 VSS cabvor_core
+XCORE   VA VB TA TB VRAW XP YP GXA GXF GYA GYF TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 VSS cabvor_core
 XSTART  VDDS  VSS    VGST VB cabvor_startup
 
 * KLU, because SPARSE stalls in gmin stepping on the extracted core's
-* resistor chains at the slow corner.
-.options reltol=1e-4 method=gear klu
+* resistor chains at the slow corner. The tighter abstol carries the sweep
+* through the point where the DTMOSTs begin to conduct at that corner.
+.options reltol=1e-4 method=gear klu abstol=1e-13
 
 .control
 set num_threads=1

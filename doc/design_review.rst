@@ -159,3 +159,105 @@ the outcome.
      - Holds for the plan. ``psr`` sweeps VDD from 1.08 V to 1.32 V in
        20 mV steps and takes the largest less the smallest averaged VREF.
      - ``psr`` at every corner (row ``psr_dc``)
+
+3 Review of the first cut
+=========================
+
+The first cut was reviewed once it worked end to end at the typical corner.
+Each finding was shown by a run on the landed schematic, or for F-9 and
+F-10 by reading and hand calculation. The table gives the failing case, its
+severity, the fix now in the design, and the row or recorded run that
+covers it. The notes in ``doc/failures.rst`` (section 3) hold the figures
+of each attempt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 32 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F-1
+     - At nominal the two chop states are equal, so the chop rows judge a
+       flat VRAW. Over mismatch the split reaches 78.8 mV in 300 samples,
+       and a 20-period window was not shown settled.
+     - high
+     - Project rows on the mean offset, ripple and settling residue with
+       two fixed-seed dies at fast. The residue scales the change of the
+       window's mean against the four periods before it by the filter's
+       worst shrink. Track errors are read 20 ns before S1 and S2 fall.
+     - rows ``chop_mean_sampled``, ``chop_ripple_sampled``,
+       ``chop_settled``, ``chop_settled_sampled``
+   * - F-2
+     - ``tran`` and ``startup`` stopped under mismatch with "timestep too
+       small", at the slow corner and at clock edges.
+     - high
+     - The start-up run begins from zero on every node (uic). KLU solves
+       every bench. See the start-up notes for what still stops.
+     - every ``tran`` and ``startup`` row, nominal and sampled
+   * - F-3
+     - At ff, 105 °C averaged VREF fell 3.09 mV over the supply range, set
+       by the trim switches' gate current, and at ss the force-switch Ron
+       moved the branch ratio.
+     - high
+     - The OTA compares node A with node B, the foot switch is matched to
+       the node A switch so their drops cancel, and the trim is six
+       shunted series segments whose switches see under 7 % of their own
+       Ron. Switch widths set by three recorded attempts.
+     - rows ``psr_dc`` (code 32) and ``psr_ends`` (codes 0 and 63), every
+       corner
+   * - F-4
+     - Sigma 2.15 mV in 300 samples at tt, 2.08 mV of it from the mirror
+       units at 0.13 V of overdrive.
+     - high
+     - An rppd source resistor on every mirror unit, with the start-up
+       copies scaled to match and the Miller compensation retuned.
+     - row ``vref_sigma`` on the extracted core, ``make mc``, ``make
+       split``
+   * - F-5
+     - Ripple at fast of 327.9 µV, from the load's gate current into the
+       hold capacitance and from the share edges.
+     - high
+     - The load of F-6 and a 100 kΩ rppd between the share switches and
+       VREF, a 200 ns low-pass with the 2 pF load.
+     - rows ``chop_ripple`` and ``chop_ripple_sampled``
+   * - F-6
+     - The load PMOS had its source and body at 1.0 V, an artefact that
+       drew 55 pA to 63 pA from VREF at fast.
+     - medium
+     - Every bench feeds the load's source and body from a 1 µA tail
+       current.
+     - row ``vref_pin_current``
+   * - F-7
+     - Best codes 25, 30 and 24, and a range from +15.6 % to -5.1 %.
+     - medium
+     - Segmented trim with a nearly constant step. Best code 30 at tt.
+     - rows ``trim_code_sampled`` and ``tc_trimmed_sampled``, five dies
+       at tt
+   * - F-8
+     - Start-up over mismatch and the slow-ramp, late-reset and
+       late-clock cases were not shown.
+     - high
+     - Sampled start-up rows at slow, and ``make startup-cases`` for the
+       1 ms ramp, RST_N released at 80 µs and the clock started at 80 µs.
+     - rows ``startup_time_sampled`` and ``startup_final_sampled``
+   * - F-9
+     - Twelve long runs of 12 to 16 minutes each would take two rounds on
+       eight cores before anything else.
+     - medium
+     - The chopped run is 110 µs with a 14-period lead-in and the start-up
+       run ends 80 µs after the ramp. The long cases are make targets.
+     - the CPU time of each bench, logged by ``signoff run``
+   * - F-10
+     - Extraction redraws every die, since mismatch draws follow the
+       netlist order, and the kit's mismatch has no position term.
+     - medium
+     - Every bench simulates the extracted core, so the sampled rows, the
+       solver setting and the trim codes are judged on it. The layout
+       shows its matching (section 4 of the README), and the planted
+       layout fault joins the Y foot switch to the X anode, which LVS
+       catches.
+     - ``signoff run signoff/cabvor_core.toml`` (DRC, LVS, faults,
+       ``core_vraw``)

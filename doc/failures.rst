@@ -205,3 +205,139 @@ printed without its unit's prefix and gave ``swap_leak`` no value there. The
 bench entry now names ``leak_na`` under ``as_printed``, so the figure is
 taken as printed.
 
+
+3 Corners, mismatch and layout
+==============================
+
+The notes below were met while every row was closed at every corner and
+over mismatch, and while the core was drawn. Each figure names the run that
+made it. "Single-bench run" means ``signoff sim`` on the commit named, with
+the schematic unless the note says extracted.
+
+3.1 Sigma set by the mirror units
+---------------------------------
+
+With 300 samples at tt the first cut gave 2.15 mV, and the mirror alone
+gave 2.08 mV of it, because its units ran at 0.13 V of overdrive. Every
+mirror unit now has its own rppd source resistor with a 0.13 V drop, which
+divides the threshold term, and the start-up's copies on VG share a source
+resistor sized for the same drop. Single-bench runs with 30 samples on
+commit 07dc56f gave 1.01 mV at tt, 1.15 mV at slow and 0.95 mV at fast. The
+split by block (``make split``, 40 samples at tt, schematic, commit dae4ea5)
+is given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mismatch left on in
+     - Sigma of averaged VREF
+   * - mirror units and degeneration
+     - 0.873 mV
+   * - core resistors
+     - 0.459 mV
+   * - DTMOST pair
+     - 0.445 mV
+   * - OTA
+     - 0.088 mV
+   * - swap and trim switches
+     - 0.018 mV
+   * - start-up, swap driver and filter
+     - below 0.001 mV
+   * - root sum square
+     - 1.086 mV
+
+3.2 Supply rejection set by the trim and force switches
+-------------------------------------------------------
+
+At ff, 105 °C the first cut's averaged VREF fell 3.1 mV over the supply
+range, from the gate current of the trim switches at VDD into the foot of
+R1, and at ss the force-switch Ron, which falls as VDD rises, moved the
+branch ratio. The OTA now compares node A with node B, so R2A and R2B keep
+their ratio whatever the switches drop, and the foot switch is sized at
+about twelve times the Ron of the node A switch, so the two drops cancel in
+ΔV_D. The trim is six segments in series, each shunted by a branch and a
+switch that sees only (r/(r+R))² of its own Ron, so the bits do not
+interact. The switch widths needed three attempts, each a single-bench run
+of ``psr`` at slow and fast. Code 63, with every switch on, binds.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Trim switch widths
+     - Code 63 at slow
+     - Code 63 at fast
+   * - step sizes alone (1 µm to 4 µm)
+     - 44.6 dB
+     - 54.4 dB
+   * - three times
+     - 46.4 dB
+     - 46.0 dB
+   * - twice (kept)
+     - 45.9 dB
+     - 51.7 dB
+
+With a fixed 1.08 V rail on the trim buffers, the threefold widths gave
++0.81 mV at code 63 at fast against -1.14 mV with the buffers on VDD, so
+the loss at fast is the switches' gate current. The narrow switches lose at
+slow, where their source sits near 0.45 V and the gate overdrive is small.
+
+3.3 Trim centred
+----------------
+
+The segmented trim moves R1 by nearly the same step at every code, from 35.9
+units at code 0 to 28.6 units at code 63. The best codes in a single-bench
+run of ``trim`` on commit dae4ea5 are 30 at tt, 34 at slow and 23 at fast,
+and five samples at tt give 29 and 30, with no reversal of the slope
+across the codes.
+
+3.4 Load bias and pin current
+-----------------------------
+
+Every bench held the load PMOS's source and body at 1.0 V, so at ff, 105 °C
+its gate drew 55 pA to 63 pA from VREF. A p-input next stage feeds its
+input device from a tail, so every bench now feeds the load's source and
+body from 1 µA, half of a 2 µA tail. The pin current at fast fell from
+-62.8 pA to -1.5 pA in a single-bench run of ``tran`` on commit b8101f6.
+
+3.5 Ripple from the share edges
+-------------------------------
+
+With the load of 3.4 the droop between shares was gone, but the ripple at
+fast was still 235 µV, set by spikes about 0.1 ns wide at the share edges
+(+54 µV and -176 µV). The share switches now hand the held level to VREF
+through a 100 kΩ rppd, which with the 2 pF load is a 200 ns low-pass. The
+``filter`` bench's ripple fell to 51 µV, and the ``tran`` ripple at fast to
+51.6 µV at nominal and 54.1 µV and 55.9 µV on two sampled dies with splits
+of 8.2 mV and 15.5 mV (single-bench runs on commit dae4ea5).
+
+3.6 Chop rows that did not chop
+-------------------------------
+
+At nominal the two static states are equal, so the chop rows judged a flat
+VRAW. Project rows now hold the mean offset, the ripple and the settling
+residue on two fixed-seed dies at fast, where the ripple binds. The residue
+is the change of the window's mean against the four periods before it,
+scaled by the filter's worst shrink of 0.75 a period. The track errors are
+taken 20 ns before S1 and S2 fall, since on the edge they read the switch's
+own kick (-3.07 mV at nominal in both states).
+
+3.7 Drawn DTMOSTs ran lower than the schematic
+----------------------------------------------
+
+The common centroid draws each DTMOST as four fingers of 5 µm. The kit's
+model runs four fingers about 23 mV lower than one 20 µm finger at the same
+current, so the extracted core gave 0.442 V at fast, below the 0.460 V of
+``core_vraw``. The schematic now carries ng=4, and R3 went from 91 to 96
+units, which centres VRAW between the fast and slow corners. The extracted
+core gives 0.4667 V at fast and 0.5365 V at slow (``signoff run
+signoff/cabvor_core.toml`` on commit 1b522d2).
+
+3.8 Extracted core stalled the direct solver
+--------------------------------------------
+
+The extracted core has 362 rppd units, each its own instance, against about
+110 segments in the schematic. With SPARSE, gmin stepping failed at the
+slow corner and the operating point fell back to a transient start, which
+took up to 13 minutes a sample in ``dc``. Every bench now solves with KLU,
+which finds the same point in seconds (536.53 mV at slow, the value of
+``core_vraw``).

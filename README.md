@@ -23,11 +23,11 @@ generator is SystemVerilog in `rtl/`, synthesised onto sg13g2_stdcell.
         |  16 units   2 units  2 units|                   |
         +----+-----------+--------+---+                   |
              | VA        | VB     | VRAW                  | VG
-        +----v-----------v--------v---+   VB, VS   +------+------+
+        +----v-----------v--------v---+   TA, TB   +------+------+
         |  cabvor_core                |----------->| cabvor_ota  |
-        |  DTMOSTs X, Y, swap and     |            | chopped     |
-        |  sense switches, R2A, R2B,  |            +------^------+
-        |  R1 with trim, R3           |                   |
+        |  DTMOSTs X, Y, swap         |            | chopped     |
+        |  switches, R2A, R2B with    |            +------^------+
+        |  taps, R1 with trim, R3     |                   |
         +----^-------------^----------+            +------+---------+
              | GXA GXF     | TRIM0..5              | cabvor_startup |
              | GYA GYF                             | sinks VG until |
