@@ -43,14 +43,13 @@ XBT5 TRIM5 C5 VDDL VSS sg13g2_buf_1
 * Loop blocks as in cabvor_analog, with the probe between OTA and VG
 * ----------------------------------------------------------------------------
 XMIRROR VDD VG VA VB VRAW IBIAS cabvor_mirror
-XCORE   VA VB TA TB VRAW XP YP GXA GXF GYA GYF TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 VSS cabvor_core
+XCORE   VA VB VRAW XP YP GXA GXF GYA GYF TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 VSS cabvor_core
 XSWAP   VDD VSS PH1 PH2 GXA GXF GYA GYF cabvor_swapdrv
-XOTA    VDD VSS TB TA OTAOUT PH1 PH2 IBIAS cabvor_ota
+XOTA    VDD VSS VB VA OTAOUT PH1 PH2 IBIAS cabvor_ota
 XSTART  VDD VSS VG VB cabvor_startup
 XCWVG   VG    VSS cparasitic c=20f
 XCWVB   VB    VSS cparasitic c=10f
-XCWTA   TA    VSS cparasitic c=8f
-XCWTB   TB    VSS cparasitic c=8f
+XCWIN   VA    VSS cparasitic c=8f
 XCWVA   VA    VSS cparasitic c=10f
 XCWVR   VRAW  VSS cparasitic c=10f
 XCWIB   IBIAS VSS cparasitic c=5f

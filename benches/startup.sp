@@ -73,7 +73,9 @@ save v(vref) v(vdd)
 * The run starts from zero on every node with uic, as a power-up does. The
 * operating point of the unpowered circuit is undetermined, and its
 * fallback left the filter's output resistor at an absurd internal voltage.
-tran 5n $&tstop 0 20n uic
+* A maximum step of 10 ns: with 20 ns the slow corner stopped at a clock
+* edge with "timestep too small" on the extracted core.
+tran 5n $&tstop 0 10n uic
 write startup.raw
 rusage all
 .endc

@@ -33,7 +33,7 @@ VSINK   VG    VGST   DC 0
 VIB     IB    VB     DC 0
 VBIAS   IBIAS 0      DC 0.4
 XMIRROR VDD   VG     VA IB VRAW IBIAS cabvor_mirror
-XCORE   VA VB TA TB VRAW XP YP GXA GXF GYA GYF TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 VSS cabvor_core
+XCORE   VA VB VRAW XP YP GXA GXF GYA GYF TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 VSS cabvor_core
 XSTART  VDDS  VSS    VGST VB cabvor_startup
 
 * KLU, because SPARSE stalls in gmin stepping on the extracted core's

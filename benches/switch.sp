@@ -10,7 +10,7 @@ cabvor switch bench: swap switch on resistance and open-switch leakage
 * ----------------------------------------------------------------------------
 * Core in chop state 1, trim code 32
 * ----------------------------------------------------------------------------
-XCORE  VA VB TA TB VRAW XP YP GXA GXF GYA GYF TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 0 cabvor_core
+XCORE  VA VB VRAW XP YP GXA GXF GYA GYF TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 0 cabvor_core
 
 VGXA   GXA   0 {vdd}
 VGYF   GYF   0 {vdd}

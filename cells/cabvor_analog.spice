@@ -6,11 +6,11 @@
 
 * mirror and core
 XMIRROR VDD VG VA VB VRAW IBIAS cabvor_mirror
-XCORE   VA VB TA TB VRAW XP YP GXA GXF GYA GYF TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 VSS cabvor_core
+XCORE   VA VB VRAW XP YP GXA GXF GYA GYF TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 VSS cabvor_core
 XSWAP   VDD VSS PH1 PH2 GXA GXF GYA GYF cabvor_swapdrv
 
 * loop
-XOTA    VDD VSS TB TA VG PH1 PH2 IBIAS cabvor_ota
+XOTA    VDD VSS VB VA VG PH1 PH2 IBIAS cabvor_ota
 XSTART  VDD VSS VG VB cabvor_startup
 
 * output
@@ -18,9 +18,8 @@ XFILTER VDD VSS VRAW VREF S1 S2 SH cabvor_filter
 
 * wiring between blocks, estimated from the floorplan
 XCWVG   VG    VSS cparasitic c=20f   $ mirror gate bus across the unit array
-XCWVB   VB    VSS cparasitic c=10f   $ branch B to the start-up
-XCWTA   TA    VSS cparasitic c=8f    $ R2A tap to OTA input
-XCWTB   TB    VSS cparasitic c=8f    $ R2B tap to OTA input
+XCWVB   VB    VSS cparasitic c=10f   $ branch B to OTA input and start-up
+XCWIN   VA    VSS cparasitic c=8f    $ node A to OTA input
 XCWVA   VA    VSS cparasitic c=10f   $ branch A from the mirror
 XCWVR   VRAW  VSS cparasitic c=10f   $ R3 node to the filter
 XCWIB   IBIAS VSS cparasitic c=5f    $ bias line to the OTA

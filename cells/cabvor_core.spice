@@ -25,7 +25,7 @@ XU1   n1 B  SUB cabvor_core_unit
 * ----------------------------------------------------------------------------
 * Core
 * ----------------------------------------------------------------------------
-.subckt cabvor_core VA VB TA TB VRAW XP YP GXA GXF GYA GYF TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 VSS
+.subckt cabvor_core VA VB VRAW XP YP GXA GXF GYA GYF TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 VSS
 
 * DTMOST pair
 * Gate, drain and n-well are tied to VSS, so each source acts as a diode anode.
@@ -54,31 +54,16 @@ XSYF  F   GYF YP VSS sg13_lv_nmos w=1.3u l=0.13u    $ as XSXF
 * ----------------------------------------------------------------------------
 * R2A, R2B and R3
 * ----------------------------------------------------------------------------
-* The OTA reads taps at 8/11 of R2A and R2B. Node B sits about 0.35 V up at
-* the slow corner, and during a start-up overshoot its full level cut off
-* the OTA's PMOS pair and let the loop fall back to zero current.
-XR2A1 VA   ra1  VSS cabvor_core_unit                $ 11 units, one eighth of R2B for the 8:1 branch currents
-XR2A2 ra1  ra2  VSS cabvor_core_unit
-XR2A3 ra2  TA   VSS cabvor_core_unit
-XR2A4 TA   ra4  VSS cabvor_core_unit                $ tap, 8 units above VSS
-XR2A5 ra4  ra5  VSS cabvor_core_unit
-XR2A6 ra5  ra6  VSS cabvor_core_unit
-XR2A7 ra6  ra7  VSS cabvor_core_unit
-XR2A8 ra7  ra8  VSS cabvor_core_unit
-XR2A9 ra8  ra9  VSS cabvor_core_unit
-XR2A0 ra9  ra10 VSS cabvor_core_unit
-XR2AB ra10 VSS  VSS cabvor_core_unit
+XR2A  VA   VSS  VSS cabvor_core_r11                 $ 11 units, one eighth of R2B for the 8:1 branch currents
 
 XR2B1 VB   r2b1 VSS cabvor_core_r11                 $ 88 units, sets the CTAT part of the branch current
 XR2B2 r2b1 r2b2 VSS cabvor_core_r11
-XR2B3 r2b2 r2b3 VSS cabvor_core_unit
-XR2B4 r2b3 TB   VSS cabvor_core_unit
-XR2B5 TB   r2b5 VSS cabvor_core_r11                 $ tap, 64 units above VSS
+XR2B3 r2b2 r2b3 VSS cabvor_core_r11
+XR2B4 r2b3 r2b4 VSS cabvor_core_r11
+XR2B5 r2b4 r2b5 VSS cabvor_core_r11
 XR2B6 r2b5 r2b6 VSS cabvor_core_r11
 XR2B7 r2b6 r2b7 VSS cabvor_core_r11
-XR2B8 r2b7 r2b8 VSS cabvor_core_r11
-XR2B9 r2b8 r2b9 VSS cabvor_core_r10
-XR2B0 r2b9 VSS  VSS cabvor_core_r10
+XR2B8 r2b7 VSS  VSS cabvor_core_r11
 
 XR31  VRAW r31  VSS cabvor_core_r11                 $ 96 units, centres VRAW between the fast and slow corners
 XR32  r31  r32  VSS cabvor_core_r11

@@ -58,6 +58,6 @@ XPD   KICK    ALIVE  VSS     VSS  sg13_lv_nmos w=1u    l=1u     $ takes the pull
 * ----------------------------------------------------------------------------
 * Sink on VG
 * ----------------------------------------------------------------------------
-XSK   VG      KICK   VSS     VSS  sg13_lv_nmos w=1u    l=4u     $ about 30 uA with KICK high, over twice the OTA pull-up
+XSK   VG      KICK   VSS     VSS  sg13_lv_nmos w=8u    l=2u     $ tens of uA with KICK high, beats the OTA pull-up
 
 .ends cabvor_startup

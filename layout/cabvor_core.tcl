@@ -45,10 +45,8 @@ set switches {
 #          units  from   to
 set chains {
     R3     96     VRAW   VSS
-    R2BT   24     VB     TB
-    R2BB   64     TB     VSS
-    R2AT   3      VA     TA
-    R2AB   8      TA     VSS
+    R2B    88     VB     VSS
+    R2A    11     VA     VSS
     RF     3      VB     t0
     G0     1      t0     t1
     H0     8      t0     s0
@@ -73,7 +71,7 @@ set riser_pitch  0.8
 set level_pitch  0.8
 set output       build/layout/cabvor_core.gds
 
-set port_order {VA VB TA TB VRAW XP YP GXA GXF GYA GYF TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 VSS}
+set port_order {VA VB VRAW XP YP GXA GXF GYA GYF TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 VSS}
 
 # ----------------------------------------------------------------------------
 # Drawing helpers
@@ -601,7 +599,7 @@ foreach net $risers {
 }
 
 # labels beside the first via of a track, on the side the track goes on
-foreach net {VB TA TB VRAW} {
+foreach net {VB VRAW} {
     foreach {channel row index direction} $channel_sides {
         if {[dict exists $track_y $channel,$net]} {
             set x [lindex [dict get $channel_pins $channel $net] 0]

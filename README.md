@@ -23,11 +23,11 @@ generator is SystemVerilog in `rtl/`, synthesised onto sg13g2_stdcell.
         |  16 units   2 units  2 units|                   |
         +----+-----------+--------+---+                   |
              | VA        | VB     | VRAW                  | VG
-        +----v-----------v--------v---+   TA, TB   +------+------+
+        +----v-----------v--------v---+   VA, VB   +------+------+
         |  cabvor_core                |----------->| cabvor_ota  |
         |  DTMOSTs X, Y, swap         |            | chopped     |
-        |  switches, R2A, R2B with    |            +------^------+
-        |  taps, R1 with trim, R3     |                   |
+        |  switches, R2A, R2B,        |            +------^------+
+        |  R1 with trim, R3           |                   |
         +----^-------------^----------+            +------+---------+
              | GXA GXF     | TRIM0..5              | cabvor_startup |
              | GYA GYF                             | sinks VG until |
@@ -98,7 +98,44 @@ with its reason. The design failures met so far are in `doc/failures.rst`,
 the review findings in `doc/design_review.rst` and the block bench results
 in `doc/block_benches.rst`.
 
-## 3 Tools
+## 3 Core layout
+
+The core is drawn by `layout/cabvor_core.tcl` in Magic with the kit's own
+device generators, and `make layout` writes `build/layout/cabvor_core.gds`.
+The device row sits on the left and the resistor array on the right, as
+the picture below shows (`doc/cabvor_core_layout.png`, drawn by
+`make layout-picture`).
+
+![Core layout](doc/cabvor_core_layout.png)
+
+The matching that the layout provides is listed below.
+
+| Part | Matching |
+|---|---|
+| DTMOST pair | one common-centroid cell, four 5 µm fingers each in the order dummy X X Y Y Y Y X X dummy, inside an n-well ring |
+| Swap switches | X switches mirrored onto Y switches about the pair, in one row with the trim switches |
+| R2A, R2B, R3 and R1 with its trim segments | 1 µm by 21 µm rppd units in two rows, the lower row turned by 180°, every chain spread over both rows with its centroid within 0.33 columns of the array centre, two dummies at each end |
+| Substrate | a guard ring round the device row, a ring round the whole core and a tie rail between the two resistor rows |
+
+The single unit of the first trim segment cannot be centred and sits half
+a row off. The kit's mismatch has no position term, so the simulated rows
+do not see how well the layout matches, and the matching rests on the
+drawing above.
+
+The figures below come from `signoff run signoff/cabvor_core.toml` and
+from the rule script `scripts/layout_rules.py`, which `make layout` runs on
+the GDS.
+
+| Figure | Value |
+|---|---|
+| Area | 26 742 µm² |
+| Extracted wiring capacitance | 2 839 fF |
+| KLayout DRC (the kit's deck) | no error |
+| LVS (netgen) | match |
+| LU.b, largest distance from N+ outside a well to a substrate tie | 5.3 µm, limit 20 µm |
+| Wide-metal spacing | no line on Metal1 to Metal4 is wider than the rule's threshold, and Metal5 and TopMetal2 are not drawn |
+
+## 4 Tools
 
 The sign-off command `signoff` is required. It runs every bench of
 `signoff/cabvor.toml` at the typical, slow and fast corners and holds each
@@ -112,7 +149,7 @@ pytest. The core layout needs Magic and KLayout, whose Python module is taken
 from the interpreter named by `$PYTHON_EXE`. The kit is found under
 `$PDK_ROOT` (`ihp-sg13g2`).
 
-## 4 Use
+## 5 Use
 
 On a fresh machine with the tools above, two commands cover the main job and
 the tests.
@@ -132,13 +169,16 @@ The other targets are listed below.
 | `make blocks` | switch, filter and open-loop start-up benches of the design review |
 | `make layout` | draws the reference core into `build/layout/` and measures LU.b and the wide-metal spacing |
 | `make layout-picture` | redraws `doc/cabvor_core_layout.png` from the core layout |
+| `make split` | sigma of averaged VREF by contributing block, 40 samples at typical, schematic |
+| `make crossings` | the shortest block benches at the crossings of process, supply, temperature and passives |
+| `make startup-cases` | start-up at slow on two sampled dies with a 1 ms ramp, with RST_N released at 80 µs, and with the clock started at 80 µs |
 | `make signoff` | `signoff run` on the whole configuration |
 
 CI runs `.ci/run`, which installs what it needs, builds the logic and the
 core layout, runs `make test`, then `signoff run` on each configuration in
 `signoff/`.
 
-## 5 Layout of the repository
+## 6 Layout of the repository
 
 | Path | Contents |
 |---|---|
