@@ -37,9 +37,10 @@ XCORE   VA VB VRAW XP YP GXA GXF GYA GYF TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 VSS
 XSTART  VDDS  VSS    VGST VB cabvor_startup
 
 * KLU, because SPARSE stalls in gmin stepping on the extracted core's
-* resistor chains at the slow corner. The tighter abstol carries the sweep
-* through the point where the DTMOSTs begin to conduct at that corner.
-.options reltol=1e-4 method=gear klu abstol=1e-13
+* resistor chains at the slow corner. A 1 Tohm shunt on every node carries
+* the sweep through the point where the DTMOSTs begin to conduct. It draws
+* about 0.5 pA a node, far below the microamperes that the sweep measures.
+.options reltol=1e-4 method=gear klu rshunt=1e12
 
 .control
 set num_threads=1

@@ -6,7 +6,7 @@ cabvor tran: chopped output against its own static states
 .include cells/cabvor_analog.spice
 .include cells/cabvor.spice
 
-* Reset is released while CLK is low. The clock stops after 81 pulses, with
+* Reset is released while CLK is low. The clock stops after 73 pulses, with
 * CLK low and the counter in chop state 2, so the run ends in a static state.
 .param trelease = 2.2u
 .param code     = 32
@@ -30,7 +30,7 @@ VSS   VSS   0  0
 * The sources switch in 0.2 ns and the kit buffers shape the edges. With
 * 2 ns source edges, or a clock gate in the path, ngspice stopped at a
 * clock edge with "timestep too small".
-VCLK   CLKRAW 0 PULSE(0 {vdd} 0.625u 0.2n 0.2n 0.6248u 1.25u 81)
+VCLK   CLKRAW 0 PULSE(0 {vdd} 0.625u 0.2n 0.2n 0.6248u 1.25u 73)
 VRST   RSTRAW 0 PWL(0 0 {trelease} 0 {trelease+0.2n} {vdd})
 XBCLK  CLK  CLKRAW VDDL VSS sg13g2_buf_1
 XBRST  RST_N RSTRAW VDDL VSS sg13g2_buf_1
@@ -92,7 +92,7 @@ set filetype=binary
 save v(vref) v(xdut.vraw) v(xdut.ph1) v(xdut.ph2) v(xdut.xanalog.gxa) v(xdut.xanalog.gya) v(xdut.s1) v(xdut.s2) v(xdut.sh) i(vdd) i(vpin)
 * A maximum step of 15 ns: with 20 ns the slow corner stopped at a clock
 * edge with "timestep too small".
-tran 5n 110u 0 15n
+tran 5n 100u 0 15n
 write tran.raw
 rusage all
 .endc

@@ -194,8 +194,10 @@ of each attempt.
      - ``tran`` and ``startup`` stopped under mismatch with "timestep too
        small", at the slow corner and at clock edges.
      - high
-     - The start-up run begins from zero on every node (uic). KLU solves
-       every bench. See the start-up notes for what still stops.
+     - The start-up run begins from zero on every node (uic) with a 10 ns
+       maximum step, the chopped run keeps its 15 ns step, and KLU solves
+       every bench. Neither loads a node nor widens a tolerance, so the
+       cost is run time.
      - every ``tran`` and ``startup`` row, nominal and sampled
    * - F-3
      - At ff, 105 °C averaged VREF fell 3.09 mV over the supply range, set
@@ -242,13 +244,15 @@ of each attempt.
      - high
      - Sampled start-up rows at slow, and ``make startup-cases`` for the
        1 ms ramp, RST_N released at 80 µs and the clock started at 80 µs.
+       The start-up at slow relaxes instead of settling (failures note
+       3.9), so these rows stand in the pending list.
      - rows ``startup_time_sampled`` and ``startup_final_sampled``
    * - F-9
      - Twelve long runs of 12 to 16 minutes each would take two rounds on
        eight cores before anything else.
      - medium
-     - The chopped run is 110 µs with a 14-period lead-in and the start-up
-       run ends 80 µs after the ramp. The long cases are make targets.
+     - The chopped run is 100 µs with a 12-period lead-in and the start-up
+       run ends 70 µs after the ramp. The long cases are make targets.
      - the CPU time of each bench, logged by ``signoff run``
    * - F-10
      - Extraction redraws every die, since mismatch draws follow the

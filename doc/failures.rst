@@ -76,8 +76,8 @@ added anode charge is the only cost.
 1.7 Rows still missed
 ---------------------
 
-Four rows miss their limits in the CI run of commit 902abd8 and have no fix
-yet. Each stands in the pending list with its best figure.
+Four rows missed their limits in the CI run of commit 902abd8. Their fixes
+are recorded in notes 3.1, 3.2, 3.4 and 3.5.
 
 .. list-table::
    :header-rows: 1
@@ -112,9 +112,9 @@ yet. Each stands in the pending list with its best figure.
 The first load PMOS had its source, drain and body at VDD. At ff, 105 °C its
 gate drew 317 pA from VREF, ten times the 30 pA budget of the held output. An
 error amplifier's input device sits about one gate-source voltage below its
-tail, so every bench now biases the load's source, drain and body at 1.0 V,
-where the gate draws about 55 pA at the same corner. That is still above
-the budget, and the pin current stays on the list of rows missed (1.7).
+tail, so the benches then biased the load's source, drain and body at 1.0 V,
+where the gate draws about 55 pA at the same corner. Note 3.4 records the
+tail-fed load that replaced it.
 
 2.2 Stand-in DTMOST was not exponential
 ---------------------------------------
@@ -341,3 +341,98 @@ slow corner and the operating point fell back to a transient start, which
 took up to 13 minutes a sample in ``dc``. Every bench now solves with KLU,
 which finds the same point in seconds (536.53 mV at slow, the value of
 ``core_vraw``).
+
+3.9 Start-up that relaxes at the slow corner
+--------------------------------------------
+
+At ss, -20 °C, 1.08 V the start-up run does not settle. VREF swings
+between about 0.23 V and 0.50 V with a period of 14 µs to 45 µs, and
+``startup_post`` gives no figure because VREF still moves at the end of
+the run. An instrumented run (VG, VA, VB, KICK and the OTA's nodes saved)
+shows the cycle. The sink drives VG far down and the core far above its
+final current, the OTA then raises VG past its operating point, and when
+the current falls quickly node B lags node A, so the OTA keeps raising VG
+until the core is off and the start-up fires again. The static open-loop
+curve of ``startup_open`` has no wrong-signed region, so the cycle is
+dynamic. Three attempts are recorded, each a single-bench run of
+``startup`` at slow.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Result at slow
+   * - Sink of W = 1 µm, L = 4 µm (about 30 µA) in place of W = 8 µm,
+       L = 2 µm (560 µA)
+     - still relaxes (residue 179 mV at the end of the run), and
+       ``startup_sink`` falls to 1.33 at ff, 105 °C, 1.08 V in the
+       crossings
+   * - OTA inputs from taps at 8/11 of R2A and R2B, with the weaker sink
+     - settles on the schematic (0.535 V at 70 µs) but still relaxes on
+       the extracted core (residue 92 mV to 112 mV on the nominal die and
+       two sampled dies), and the tap ratios are not chopped, so the sigma
+       at tt on the extracted core rose to 1.97 mV
+   * - KLU, a start from zero with ``uic`` and a 10 ns maximum step
+     - every run reaches its end, and the relaxation is unchanged
+
+The taps and the weaker sink were taken out again. The start-up rows at the
+slow corner stay in the pending list with the residue as their best figure.
+The extracted core adds about 2.8 pF of wiring, part of it on the trim nodes
+of R1 (about 100 fF each on t0 to t2), which slows node B, and a core drawn
+with shorter B-side wiring or a loop that limits VG's slew after the
+release are the next candidates.
+
+3.10 Transient runs that stopped
+--------------------------------
+
+The start-up bench stopped with "timestep too small" at the slow corner,
+most often near 10.7 µs of the ramp or at the first clock edge after it
+(20.625 µs), always naming the bench's clock buffer node ``xbclk.net1``,
+which is the first node of the netlist and so is named whatever fails.
+These settings each moved the stop and none removed it: ``abstol=1e-13``,
+``rshunt=1e12``, KLU alone, trapezoidal integration, ``vntol=1e-7``, a
+5 ns maximum step, the clock source scaled with VDD, the clock buffer on a
+fixed rail, RST_N tied to the rail, and RST_N released at 15 µs, 25 µs or
+40 µs. The operating point at VDD = 0 is undetermined and its fallback left
+the filter's output resistor at an internal voltage above the model's
+9.9e9 V bound. The bench now starts from zero on every node (``uic``), as a
+power-up does, with a 10 ns maximum step and KLU. With the tapped design of
+3.9, the nominal runs at slow and fast and both sampled dies at slow ran
+to their end under these settings (single-bench runs at commit 75ab328),
+and the start-up at fast settled in 28.9 µs to 0.4688 V. The cost is run
+time, not error, since no node is loaded and no tolerance is widened.
+
+3.11 Crossings
+--------------
+
+``make crossings`` ran the switch, filter, open-loop start-up, stability and
+static benches once at five crossings of the ranges
+(``benches/crossings.toml``), on the extracted core at the commit that
+records this note. The results are below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Result
+   * - ss, 105 °C, 1.08 V
+     - averaged VREF 534.2 mV, phase margin 67.7°. The open-loop start-up
+       sweep found no operating point and gave no figure.
+   * - ff, -20 °C, 1.08 V
+     - averaged VREF 465.3 mV, phase margin 56.0°, sink ratio 51.3
+   * - ff, 105 °C, 1.08 V
+     - averaged VREF 466.5 mV, phase margin 61.6°, sink ratio 21.3
+   * - ss, -20 °C, 1.08 V, passives bcs
+     - averaged VREF 546.1 mV, above the 0.540 V bound, phase margin 56.0°
+   * - ff, 105 °C, 1.32 V, passives wcs
+     - averaged VREF 452.7 mV, below the 0.460 V bound, phase margin 69.1°
+
+Every switch and filter row is met at every crossing. With the passives
+against the transistors, VREF leaves the window of ``vref_main``, because
+the level follows V_D1 one to one (note 1.4). The resistor ratios hold at
+every corner, but the sheet resistance sets the branch currents and with
+them V_D1, which adds about 10 mV to the process spread. The two
+level misses and the start-up sweep at ss, 105 °C stay in the pending list.
+A weaker sink tried for note 3.9 gave sink ratios of 1.45 and 1.33 at the
+two hot, low-supply crossings, under the 1.5 of ``startup_sink``, which is
+one more reason it was taken out.

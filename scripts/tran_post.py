@@ -11,7 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
 import rawfile  # noqa: E402
 
-SKIP_PERIODS = 14
+SKIP_PERIODS = 12
 WINDOW_PERIODS = 4
 STATIC_SETTLE = 8e-6
 SHRINK = 0.75
