@@ -7,19 +7,24 @@ cabvor block bench results
 =============================
 
 The three block benches check the findings of the design review on single
-blocks, each at the corner where its finding binds. Every figure below is
-from a schematic simulation in ngspice, made by ``signoff run
-signoff/cabvor.toml`` in the CI run of commit 902abd8. ``make blocks`` runs
+blocks, each at the corner where its finding binds. The switch figures come
+from the extracted core, and the filter and open-loop start-up figures from
+a schematic simulation in ngspice made by ``signoff run
+signoff/cabvor.toml`` in the CI run of commit 902abd8, unless a section
+names another run. ``make blocks`` runs
 the same benches one corner at a time. The project rows that hold these
 figures are listed in the sign-off configuration.
 
-1 Swap and sense switches
-=========================
+1 Swap switches
+===============
 
 ``benches/switch.sp`` drives the swap-switch gates of ``cabvor_core``
-statically from VDD, steps one force switch by 2 mV, pushes 1 µA into one
-Kelvin sense switch, and takes the current through the open switches as
-their anode side moves from 0.15 V to 0.45 V. The table gives the results.
+statically from VDD, steps the node A switch by 2 mV, and takes the current
+through the open switches as their anode side moves from 0.15 V to 0.45 V.
+The OTA reads the anode through the node A switch, so the row ``sense_ron``
+keeps its name and its 10 kΩ bound and now holds that switch. The figures
+below are from the extracted core in the CI run of commit CI_COMMIT. The
+table gives the results.
 
 .. list-table::
    :header-rows: 1
@@ -28,17 +33,13 @@ their anode side moves from 0.15 V to 0.45 V. The table gives the results.
      - ss, -20 °C, 1.08 V
      - ff, 105 °C, 1.32 V
      - Row
-   * - Force switch Ron
-     - 731.6 Ω
-     - 119.1 Ω
-     - none, the drop is outside the sensed loop
-   * - Sense switch Ron
-     - 3860 Ω
-     - 443 Ω
+   * - Node A switch Ron
+     - 635.6 Ω
+     - 80.8 Ω
      - ``sense_ron``, at most 10 kΩ at slow
    * - Open-switch current
-     - 3.8 fA
-     - 1.41 nA
+     - 3.0 fA
+     - 0.76 nA
      - ``swap_leak``, at most 2 nA at fast
 
 Command: ``signoff sim signoff/cabvor.toml switch --corner slow`` and

@@ -252,7 +252,7 @@ of each attempt.
        eight cores before anything else.
      - medium
      - The chopped run is 100 µs with a 12-period lead-in and the start-up
-       run ends 70 µs after the ramp. The long cases are make targets.
+       run ends 80 µs after the ramp. The long cases are make targets.
      - the CPU time of each bench, logged by ``signoff run``
    * - F-10
      - Extraction redraws every die, since mismatch draws follow the
