@@ -23,7 +23,7 @@ statically from VDD, steps the node A switch by 2 mV, and takes the current
 through the open switches as their anode side moves from 0.15 V to 0.45 V.
 The OTA reads the anode through the node A switch, so the row ``sense_ron``
 keeps its name and its 10 kΩ bound and now holds that switch. The figures
-below are from the extracted core in the CI run of commit CI_COMMIT. The
+below are from the extracted core in the CI run of commit a7f528d. The
 table gives the results.
 
 .. list-table::
@@ -52,7 +52,9 @@ Command: ``signoff sim signoff/cabvor.toml switch --corner slow`` and
 200 kHz square wave around 0.5 V. The sample and share pulses come from
 sources through kit buffers at the timing of the phase logic. The bench
 counts the periods that the output needs to come within 1 % of its settled
-value. The table gives the results.
+value. The filter is simulated from its schematic, with the 100 kΩ output
+resistor of failures note 3.5, in the CI run of commit a7f528d. The table
+gives the results.
 
 .. list-table::
    :header-rows: 1
@@ -63,15 +65,19 @@ value. The table gives the results.
      - Row
    * - Periods to 1 % of a step
      - 10
-     - 9
+     - 10
      - ``filter_periods``, at most 20 at slow
    * - Mean output less mean input
-     - 0.024 mV
-     - 0.162 mV
+     - 0.019 mV
+     - 0.010 mV
      - ``filter_offset``, within ±0.3 mV at fast
    * - Step at each share
-     - -0.003 mV
-     - -0.083 mV
+     - -0.029 mV
+     - -0.024 mV
+     - none
+   * - Ripple, peak to peak
+     - 64.2 µV
+     - 50.9 µV
      - none
 
 Command: ``signoff sim signoff/cabvor.toml filter --corner slow`` and
@@ -81,9 +87,11 @@ Command: ``signoff sim signoff/cabvor.toml filter --corner slow`` and
 ====================
 
 ``benches/startup_open.sp`` drives VG from the bench in place of the OTA,
-sweeps it, and records where the start-up releases, the OTA's input signal there,
-and the sink current against the OTA's pull-up at that point. The table gives
-the results.
+sweeps it, and records where the start-up releases, the OTA's input signal
+there, and the sink current against the OTA's pull-up at that point. The
+core is the extracted one, and every node carries a 1 TΩ shunt so that the
+sweep passes the point where the DTMOSTs begin to conduct. The figures are
+from the CI run of commit a7f528d. The table gives the results.
 
 .. list-table::
    :header-rows: 1
@@ -94,30 +102,25 @@ the results.
      - ff, 105 °C, 1.32 V
      - Row
    * - Release current over closed-loop current
-     - 0.630
-     - 0.738
-     - 0.449
+     - 0.747
+     - 0.849
+     - 0.791
      - ``startup_release``, at least 0.6 at slow
    * - OTA input signal at release
-     - 21.0 mV
-     - 17.4 mV
-     - 25.3 mV
+     - 17.8 mV
+     - 12.2 mV
+     - 14.4 mV
      - none
    * - Sink over OTA pull-up at release
-     - 46.7
-     - 40.3
+     - 47.8
+     - 42.0
      - 33.9
      - ``startup_sink``, at least 1.5
    * - Start-up current after release
+     - 0.167 µA
+     - 0.144 µA
      - 0.181 µA
-     - 0.155 µA
-     - 0.198 µA
      - ``startup_idle``, at most 0.2 µA
 
-At ff, 105 °C the start-up releases at 45 % of the closed-loop current. The
-DTMOSTs already conduct there, since the signal at release is the largest of
-the three corners, so the row is held at the slow corner, where the neutral
-region is widest.
-
-Command: ``signoff sim signoff/cabvor.toml startup_open --corner tt``, and the
-same with ``--corner slow`` and ``--corner fast``.
+Command: ``signoff sim signoff/cabvor.toml startup_open --corner tt``, and
+the same at ``slow`` and ``fast``.

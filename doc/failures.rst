@@ -222,8 +222,9 @@ gave 2.08 mV of it, because its units ran at 0.13 V of overdrive. Every
 mirror unit now has its own rppd source resistor with a 0.13 V drop, which
 divides the threshold term, and the start-up's copies on VG share a source
 resistor sized for the same drop. Single-bench runs with 30 samples on
-commit 07dc56f gave 1.01 mV at tt, 1.15 mV at slow and 0.95 mV at fast. The
-split by block (``make split``, 40 samples at tt, schematic, commit dae4ea5)
+commit 07dc56f gave 1.01 mV at tt, 1.15 mV at slow and 0.95 mV at fast on
+the schematic, and the CI run recorded in the README gives 1.02 mV, 1.12 mV
+and 0.96 mV on the extracted core. The split by block (``make split``, 40 samples at tt, schematic, commit dae4ea5)
 is given below.
 
 .. list-table::

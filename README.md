@@ -54,44 +54,71 @@ The ports of the top level `cabvor` are listed below.
 
 ## 2 Results
 
-Every figure below is from the schematic, simulated in ngspice by
-`signoff run signoff/cabvor.toml` in the CI run of commit 902abd8 (log of
-`.ci/run` on a clean clone, 21 min 55 s on 8 cores). The corners are tt at
-1.20 V and 27 °C, slow (ss, 1.08 V, -20 °C) and fast (ff, 1.32 V, 105 °C).
-The run ended SIGNOFF OPEN. The table gives each row of the specification
-at every corner that it names.
+The extracted columns below come from `signoff run signoff/cabvor.toml` in
+the CI run of commit a7f528d (`.ci/run` on a clean clone, 31 min on
+8 cores, ending SIGNOFF OPEN). There every bench simulates the core from
+its extracted layout (capacitance only) and the other blocks from their
+schematics. The schematic column comes from `signoff sim ... --schematic`
+on the same commit (not run for the tran, start-up and trim benches, whose long runs were given to the extracted core). The corners are tt at 1.20 V and
+27 °C, slow (ss, 1.08 V, -20 °C) and fast (ff, 1.32 V, 105 °C). The table
+gives each row of the specification at every corner that it names.
 
-| Row | Limit | tt | slow | fast | Status |
-|---|---|---|---|---|---|
-| Settled VREF, typical corner | 0.490 V to 0.510 V | 0.5045 V | | | met |
-| Settled VREF, every corner | 0.460 V to 0.540 V | 0.5045 V | 0.5331 V | 0.4670 V | met |
-| VREF sigma before trim (30 samples) | ≤ 2 mV | 2.10 mV | 2.39 mV | 1.78 mV | missed |
-| Temperature coefficient after trim | ≤ 80 ppm/°C | 49.8 | 52.6 | 46.6 | met |
-| DC supply rejection | ≥ 45 dB | 56.3 dB | 46.7 dB | 37.8 dB | missed |
-| Settled mean less averaged VREF | ±1 mV | 0.10 mV | 0.09 mV | 0.28 mV | met |
-| Ripple, peak to peak | ≤ 300 µV | 203 µV | 164 µV | 328 µV | missed |
-| Supply current | ≤ 40 µA | 28.0 µA | | | met |
-| Start-up time after a 20 µs ramp | ≤ 150 µs | 31.3 µs | 46.3 µs | 8.8 µs | met |
-| VREF at the end of start-up | 0.460 V to 0.540 V | 0.5045 V | 0.5330 V | 0.4670 V | met |
-| Phase margin, choppers static | ≥ 55° | 64.8° | 67.4° | 64.1° | met |
-| Model against transistors | ±1.5 mV | | | | not built |
-| Phase-logic bench, reset test, flow slack and violations | 0 | | | | not built |
-| Single-state sigma (stretch, printed only) | | 13.5 mV | | | 5.6 times the averaged sigma |
+| Row | Limit | Extracted tt | Extracted slow | Extracted fast | Schematic tt / slow / fast | Status |
+|---|---|---|---|---|---|---|
+| Settled VREF, typical corner | 0.490 V to 0.510 V | 0.5051 V | | | not run | met |
+| Settled VREF, every corner | 0.460 V to 0.540 V | 0.5051 V | 0.5367 V | 0.4668 V | not run | met |
+| VREF sigma before trim (30 samples) | ≤ 2 mV | 1.02 mV | 1.12 mV | 0.96 mV | 1.43 / 5.02 / 0.96 mV | met |
+| Temperature coefficient after trim | ≤ 80 ppm/°C | 53.2 | 56.5 | 48.8 | not run | met |
+| DC supply rejection | ≥ 45 dB | 56.2 dB | 51.6 dB | 56.1 dB | 54.6 / 49.2 / 55.6 dB | met |
+| Settled mean less averaged VREF | ±1 mV | 0.14 mV | 0.20 mV | 0.14 mV | not run | met |
+| Ripple, peak to peak | ≤ 300 µV | 51.5 µV | 56.1 µV | 51.7 µV | not run | met |
+| Supply current | ≤ 40 µA | 26.5 µA | | | not run | met |
+| Start-up time after a 20 µs ramp | ≤ 150 µs | 41.3 µs | no figure | 29.2 µs | not run | missed at slow |
+| VREF at the end of start-up | 0.460 V to 0.540 V | 0.5049 V | no figure | 0.4668 V | not run | missed at slow |
+| Phase margin, choppers static | ≥ 55° | 61.9° | 64.8° | 61.3° | 68.1° / 71.6° / no figure | met |
+| Model against transistors | ±1.5 mV | | | | | not built |
+| Phase-logic bench, reset test, flow slack and violations | 0 | | | | | not built |
+| Single-state sigma (stretch, printed only) | | 13.0 mV | | | | 12.8 times the averaged sigma |
+
+On the schematic core, which has lost its estimated wire loads to the
+layout, the 30 slow samples spread from 514.8 mV to 538.0 mV, and the stab
+bench at fast found no crossover. Both were seen only in the last run of
+the session and are not analysed yet. At the slow corner the start-up does not settle. VREF swings between about
+0.23 V and 0.50 V, so the start-up post-processing gives no figure (notes
+3.9 and 3.10 of `doc/failures.rst`).
 
 The project adds rows for the findings of its design review. Their results
-are given below, from the same run.
+are given below, from the same CI run on the extracted core.
 
 | Row | Limit | Corner | Result |
 |---|---|---|---|
-| Sense-switch Ron | ≤ 10 kΩ | slow | 3.86 kΩ |
-| Open swap-switch current | ≤ 2 nA | fast | 1.41 nA |
-| Filter periods to 1 % | ≤ 20 | slow | 10 |
-| Filter mean offset | ±0.3 mV | fast | 0.16 mV |
-| Start-up release over final current | ≥ 0.6 | slow | 0.74 |
-| Start-up sink over OTA pull-up | ≥ 1.5 | slow | 40.3 |
-| Start-up current after release | ≤ 0.2 µA | every corner | 0.198 µA at fast |
+| Node A switch Ron (row `sense_ron`) | ≤ 10 kΩ | slow | 636 Ω |
+| Open swap-switch current | ≤ 2 nA | fast | 0.76 nA |
+| Filter periods to 1 % (filter alone, schematic) | ≤ 20 | slow | 10 |
+| Filter mean offset (filter alone, schematic) | ±0.3 mV | fast | 0.010 mV |
+| Start-up release over final current | ≥ 0.6 | slow | 0.85 |
+| Start-up sink over OTA pull-up | ≥ 1.5 | slow | 42.0 |
+| Start-up current after release | ≤ 0.2 µA | every corner | 0.181 µA at fast |
 | Swap break-before-make gap | 2 ns to 10 ns | every corner | 3.21 ns to 4.70 ns |
-| VREF pin current | ±30 pA | fast | -62.8 pA, missed |
+| VREF pin current | ±30 pA | fast | -1.47 pA |
+| Supply rejection at codes 0 and 63 | ≥ 45 dB | every corner | 48.6 dB at slow |
+| Settling residue of the chopped window | ≤ 30 µV | every corner | 1.13 µV at slow |
+
+The sampled rows below run on fixed-seed mismatch dies of the extracted
+core, each of which must hold.
+
+| Row | Limit | Dies | Result |
+|---|---|---|---|
+| Settled mean less averaged VREF | ±1 mV | two at fast | 0.086 mV and 0.127 mV |
+| Ripple, peak to peak | ≤ 300 µV | two at fast | 72.7 µV and 55.9 µV |
+| Settling residue | ≤ 30 µV | two at fast | 15.3 µV and 5.4 µV |
+| Best trim code | 1 to 62 | five at tt | 33, 34, 33, 34, 34 |
+| Temperature coefficient at the best code | ≤ 80 ppm/°C | five at tt | 53.5 to 54.7 ppm/°C |
+| Start-up time and final VREF | ≤ 150 µs, 0.460 V to 0.540 V | two at slow | no figure on either die |
+
+The best trim codes of the nominal dies are 34 at tt, 38 at slow and 30 at
+fast. The longest bench run of the CI run took 1014 s of CPU
+(start-up on sampled die 1 at slow), as the log states.
 
 Every missed row and every part not built yet stands in `signoff/pending`
 with its reason. The design failures met so far are in `doc/failures.rst`,
