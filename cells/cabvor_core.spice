@@ -44,7 +44,7 @@ XDY   VSS VSS YP VSS sg13_lv_pmos w=20u l=0.5u ng=4 $ as XDX
 * larger overdrive.
 
 * node A
-XSXA  VA  GXA XP VSS sg13_lv_nmos w=16u  l=0.13u    $ short channel keeps the hot leakage below 2 nA
+XSXA  VA  GXA XP VSS sg13_lv_nmos w=16u  l=0.13u    $ W for about 400 ohm at slow, short channel keeps the hot leakage below 2 nA
 XSYA  VA  GYA YP VSS sg13_lv_nmos w=16u  l=0.13u    $ as XSXA
 
 * foot of R1

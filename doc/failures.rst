@@ -437,3 +437,22 @@ level misses and the start-up sweep at ss, 105 °C stay in the pending list.
 A weaker sink tried for note 3.9 gave sink ratios of 1.45 and 1.33 at the
 two hot, low-supply crossings, under the 1.5 of ``startup_sink``, which is
 one more reason it was taken out.
+
+3.12 Open-loop start-up sweep without an operating point
+--------------------------------------------------------
+
+On the extracted core the ``startup_open`` sweep at ss, -20 °C found no
+operating point near the point where the DTMOSTs begin to conduct. An
+``abstol`` of 1e-13 carried it through at slow but then failed at tt in a
+``signoff run`` at commit e54ef87. A 1 TΩ shunt on every node runs all three
+corners (single-bench runs, same commit), and draws about 0.5 pA a node
+against the microamperes that the sweep measures.
+
+3.13 Start-up run too short at tt
+---------------------------------
+
+Ending the start-up run 70 µs after the ramp, to bring CI under 30 minutes
+(27 min), left VREF at tt still moving by 0.67 mV between the last two
+periods, so ``startup_post`` gave no figure (CI run of commit 35f147a). The
+run again ends 80 µs after the ramp, where tt settles in 41.3 µs, and CI
+takes 31 minutes (commit a7f528d), which stands in the pending list.
