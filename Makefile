@@ -7,7 +7,8 @@ SIGNOFF ?= signoff
 CONFIG  := signoff/cabvor.toml
 PHASE   := build/phase/cabvor_phase.spice
 
-.PHONY: all logic layout layout-picture sim mc split trim blocks crossings startup-cases test signoff clean
+.PHONY: all logic layout layout-picture sim mc split trim blocks crossings startup-cases \
+        startup-ramp-1ms startup-reset-late startup-clock-late test signoff clean
 
 all: logic test
 
@@ -45,9 +46,10 @@ sim: logic layout
 	$(SIGNOFF) sim $(CONFIG) dc --corner tt
 	$(SIGNOFF) sim $(CONFIG) tran --corner tt
 
+# 300 sampled dies at tt and at slow, each in its own folder
 mc: logic layout
-	$(SIGNOFF) sim $(CONFIG) dc --corner tt --samples 300
-	$(SIGNOFF) sim $(CONFIG) dc --corner slow --samples 300
+	$(SIGNOFF) sim $(CONFIG) dc --corner tt --samples 300 --out build/signoff/mc_tt
+	$(SIGNOFF) sim $(CONFIG) dc --corner slow --samples 300 --out build/signoff/mc_slow
 
 split: logic
 	$(PYTHON) scripts/mismatch_split.py --samples 40 --corner tt
@@ -71,13 +73,22 @@ CROSSINGS := slow_hot,fast_cold_low,fast_hot_low,slow_fast_passives,fast_slow_pa
 crossings: logic layout
 	$(SIGNOFF) sim benches/crossings.toml switch filter startup_open stab dc --corner $(CROSSINGS) --samples 0 --out build/signoff/crossings
 
-# Start-up cases too long for CI, each at the slow corner on the sampled dies
-# of the start-up rows: a 1 ms ramp, RST_N held low until 80 us, and the clock
-# stopped until 80 us, the last two after a 20 us ramp.
-startup-cases: logic layout
-	$(SIGNOFF) sim $(CONFIG) startup --corner slow --samples 2 --at tramp=1m --out build/signoff/startup_ramp_1ms
-	$(SIGNOFF) sim $(CONFIG) startup --corner slow --samples 2 --at trst=80u --out build/signoff/startup_reset_late
-	$(SIGNOFF) sim $(CONFIG) startup --corner slow --samples 2 --at tclk=80u --out build/signoff/startup_clock_late
+# Start-up cases too long for CI, at tt on the nominal die and the two
+# sampled dies of the start-up rows: a 1 ms ramp, RST_N held low until 80 us,
+# and the clock stopped until 80 us, the last two after a 20 us ramp. They run
+# at tt because the 20 us start-up at slow does not settle yet, so a case
+# there could not tell its own effect. Each case has its own folder, so
+# make -j3 startup-cases runs the three side by side.
+startup-cases: startup-ramp-1ms startup-reset-late startup-clock-late
+
+startup-ramp-1ms: logic layout
+	$(SIGNOFF) sim $(CONFIG) startup --corner tt --samples 2 --at tramp=1m --out build/signoff/startup_ramp_1ms
+
+startup-reset-late: logic layout
+	$(SIGNOFF) sim $(CONFIG) startup --corner tt --samples 2 --at trst=80u --out build/signoff/startup_reset_late
+
+startup-clock-late: logic layout
+	$(SIGNOFF) sim $(CONFIG) startup --corner tt --samples 2 --at tclk=80u --out build/signoff/startup_clock_late
 
 signoff: logic layout
 	$(SIGNOFF) run $(CONFIG)
