@@ -64,7 +64,13 @@ XCWP2   PH2   VSS cparasitic c=15f
 
 * The extracted core needs KLU. With SPARSE the run at tt met a singular
 * matrix at a node inside a resistor chain and stalled in true gmin stepping.
-.options reltol=1e-4 method=gear klu
+.options reltol=1e-4 method=gear klu itl1=2000
+
+* Hints for the operating point, and a long first Newton run from them.
+* Gmin stepping starts again from zero without the hints, and on the
+* schematic core it has ended on the unstable balance with VG at ground
+* (stab at fast) or fallen back to a transient start (dc at slow).
+.nodeset v(vg)={vdd-0.6} v(vb)=0.33 v(va)=0.33 v(vraw)=0.5
 
 .control
 set num_threads=1

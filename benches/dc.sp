@@ -57,7 +57,13 @@ XLOAD VSS   VREF VTAIL VTAIL sg13_lv_pmos w=4u l=1u
 
 * KLU, because SPARSE stalls in gmin stepping on the extracted core's
 * resistor chains at the slow corner.
-.options reltol=1e-4 method=gear klu
+.options reltol=1e-4 method=gear klu itl1=2000
+
+* Hints for the operating point, and a long first Newton run from them.
+* Gmin stepping starts again from zero without the hints, and on the
+* schematic core it has ended on the unstable balance with VG at ground
+* (stab at fast) or fallen back to a transient start (dc at slow).
+.nodeset v(xdut.vg)={vdd-0.6} v(xdut.vb)=0.33 v(xdut.va)=0.33 v(vraw)=0.5 v(vref)=0.5
 
 .control
 set num_threads=1

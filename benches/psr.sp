@@ -56,11 +56,12 @@ XLOAD VSS   VREF VTAIL VTAIL sg13_lv_pmos w=4u l=1u
 
 * KLU, because SPARSE stalls in gmin stepping on the extracted core's
 * resistor chains at the slow corner.
-.options reltol=1e-4 method=gear klu
+.options reltol=1e-4 method=gear klu itl1=2000
 
 * The sweep starts at the top of the range with hints for the operating
-* point. A failed operating point falls back to a transient start, which
-* can end before the start-up releases and leave a false first point.
+* point and a long first Newton run from them. A failed operating point
+* falls back to a transient start, which can end before the start-up
+* releases and leave a false first point.
 .nodeset v(xdut.vg)=0.82 v(xdut.vb)=0.32 v(xdut.va)=0.32 v(vraw)=0.5 v(vref)=0.5
 
 .control

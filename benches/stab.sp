@@ -59,17 +59,21 @@ XCWIB   IBIAS VSS cparasitic c=5f
 VPROBE  OTAOUT VG DC 0 AC {1-itest}
 IPROBE  0 VG DC 0 AC {itest}
 
-* Hints for the operating point, which otherwise falls back to source stepping
+* Hints for the operating point, and a long first Newton run from them.
+* Gmin stepping starts again from zero without the hints, and on the
+* schematic core it has ended on the unstable balance with VG at ground
+* (stab at fast) or fallen back to a transient start (dc at slow).
 .nodeset v(VG)={vdd-0.5} v(VB)=0.3 v(VA)=0.3 v(VRAW)=0.5
 
 * KLU, because SPARSE stalls in gmin stepping on the extracted core's
 * resistor chains at the slow corner.
-.options reltol=1e-4 method=gear klu
+.options reltol=1e-4 method=gear klu itl1=2000
 
 .control
 set num_threads=1
 option noinit
 set worst = 1000
+set unlocked = 0
 
 foreach c 0 31 32 63
   foreach s 1 0
@@ -97,10 +101,19 @@ foreach c 0 31 32 63
     if pm < $worst
       set worst = $&pm
     end
+    if dcdb < 30
+      set unlocked = 1
+    end
   end
 end
 
-echo "pm_deg = $worst"
+* A locked loop has about 50 dB of DC gain. Far less means that the
+* operating point is not the locked state, so no margin is printed.
+if $unlocked
+  echo "an operating point is off the locked state, no margin given"
+else
+  echo "pm_deg = $worst"
+end
 rusage all
 .endc
 

@@ -40,7 +40,13 @@ XSTART  VDDS  VSS    VGST VB cabvor_startup
 * resistor chains at the slow corner. A 1 Tohm shunt on every node carries
 * the sweep through the point where the DTMOSTs begin to conduct. It draws
 * about 0.5 pA a node, far below the microamperes that the sweep measures.
-.options reltol=1e-4 method=gear klu rshunt=1e12
+.options reltol=1e-4 method=gear klu rshunt=1e12 itl1=2000
+
+* Hints for the dead core at the first point (VG at VDD, sink on), and a
+* long first Newton run from them. Without them the first point at ss,
+* 105 C fell back to a transient start and the sweep stopped at VG 0.54 V
+* below VDD.
+.nodeset v(vb)=0 v(va)=0 v(vraw)=0 v(xstart.kick)={vdd} v(xstart.alive)=0
 
 .control
 set num_threads=1

@@ -456,3 +456,49 @@ Ending the start-up run 70 µs after the ramp, to bring CI under 30 minutes
 periods, so ``startup_post`` gave no figure (CI run of commit 35f147a). The
 run again ends 80 µs after the ramp, where tt settles in 41.3 µs, and CI
 takes 31 minutes (commit a7f528d), which stands in the pending list.
+
+3.14 Operating points that were not the locked state
+----------------------------------------------------
+
+On the schematic core (``signoff sim ... --schematic`` after commit
+a7f528d) the 30 dies at slow spread from 514.8 mV to 538.0 mV, a sigma of
+5.02 mV, and the stab bench at fast gave no crossover. Neither was a
+property of the circuit, and the extracted core is the same circuit at DC.
+
+- At slow, dies 6 and 7 found no operating point in chop state 1 by
+  Newton, gmin stepping or source stepping. ngspice then ran its 10 µs
+  transient and took the end as the operating point, saying so only in
+  the log ("Transient op started"). The filter capacitors were still
+  charging (VREF 5.9 mV under VRAW with no DC load), and on die 7 VRAW sat
+  42.7 mV below the solution found from a hint for the operating point.
+  With that hint the two dies gave an averaged VREF of 536.3 mV and
+  536.1 mV, inside the spread of the other 28.
+- At fast, gmin stepping for code 0 in chop state 2 ended on a balance
+  with VG at ground, VRAW at 1.02 V and a DC loop gain of -4.9 dB. A
+  transient started from that point was back at the locked state within
+  1 µs, so the balance is unstable, not a second state that the reference
+  can hold. Gmin stepping starts from zero and drops the deck's hints.
+
+Every bench that takes an operating point (dc, psr, stab, trim and the
+core bench) now carries hints for VG, VA, VB and VRAW and a first Newton
+run of up to 2000 iterations, which then converges from the hints. The
+post script ``op_check.py`` voids a dc, psr, stab or core run whose log
+shows the transient fallback, the trim search and the chopped run check
+their logs the same way, and the stab bench gives no margin when any case
+has less than 30 dB of DC loop gain. In single-bench runs on the schematic
+core after the change, the 30 dies at slow give a sigma of 1.19 mV
+(533.5 mV to 538.0 mV) and stab at fast a margin of 66.3°. A copy of the
+earlier dc deck with the check added failed dies 6 and 7 as intended.
+None of the 600 extracted dies of ``make mc`` or the dies of the CI run of
+commit a7f528d took the fallback.
+
+The open-loop start-up sweep at ss, 105 °C (note 3.11) failed the same way.
+Its first point, with VG at VDD and the core dead, fell back to a transient
+start, and the sweep then stopped at VG 0.54 V below VDD. Hints for the dead
+core (VA, VB and VRAW at ground, the sink on) with the long Newton run carry
+it through, and that crossing now gives a release fraction of 0.66, a sink
+ratio of 24.3 and 0.123 µA after the release (single-bench run of
+``benches/crossings.toml``). The figures at tt, slow and fast are unchanged
+to the printed digits. Sweeping from the high-current end instead was tried
+and dropped, because the start-up's hysteresis then gives the other
+release point (0.48 at fast).

@@ -9,6 +9,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
+import op_check  # noqa: E402
 import rawfile  # noqa: E402
 
 SKIP_PERIODS = 12
@@ -20,6 +21,7 @@ TRACK_LEAD = 20e-9
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    op_check.check_log(folder / "run.log")
     plot = rawfile.last_plot(folder / "tran.raw")
     time = plot["time"]
     vref, vraw = plot["v(vref)"], plot["v(xdut.vraw)"]
@@ -85,5 +87,5 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (measure.MeasureError, rawfile.RawFileError) as error:
+    except (measure.MeasureError, rawfile.RawFileError, ValueError) as error:
         sys.exit(f"tran_post: {error}")

@@ -11,6 +11,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
+import op_check  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 TEMPERATURES = (-20.0, 11.25, 42.5, 73.75, 105.0)
@@ -52,7 +53,7 @@ XLOAD VSS   VREF VTAIL VTAIL sg13_lv_pmos w=4u l=1u
 
 * KLU, because SPARSE stalls in gmin stepping on the extracted core's
 * resistor chains at the slow corner.
-.options reltol=1e-4 method=gear klu
+.options reltol=1e-4 method=gear klu itl1=2000
 
 * The code and state sources are altered in place, with no reset, so the
 * circuit is parsed once and keeps one mismatch draw.
@@ -130,7 +131,8 @@ def main():
     with open(folder / "trim.log", "w") as log:
         result = subprocess.run(["ngspice", "-b", "trim.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
     text = (folder / "trim.log").read_text(errors="replace")
-    if result.returncode != 0 or re.search(r"(?im)^error|simulation\(s\) aborted|timestep too small", text):
+    if result.returncode != 0 or re.search(r"(?im)^error|simulation\(s\) aborted|timestep too small", text) \
+            or op_check.FALLBACK in text:
         sys.exit(f"trim_search: ngspice failed, see {folder / 'trim.log'}")
 
     curves, slopes = {}, []

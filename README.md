@@ -80,10 +80,12 @@ gives each row of the specification at every corner that it names.
 | Phase-logic bench, reset test, flow slack and violations | 0 | | | | | not built |
 | Single-state sigma (stretch, printed only) | | 13.0 mV | | | | 12.8 times the averaged sigma |
 
-On the schematic core, which has lost its estimated wire loads to the
-layout, the 30 slow samples spread from 514.8 mV to 538.0 mV, and the stab
-bench at fast found no crossover. Both were seen only in the last run of
-the session and are not analysed yet. At the slow corner the start-up does not settle. VREF swings between about
+In that schematic run two of the 30 slow dies took ngspice's transient
+fallback for the operating point, which gave the 5.02 mV sigma, and the
+stab bench at fast ended on an unstable balance with VG at ground. The
+benches now carry hints for the operating point and void a run that takes
+the fallback (note 3.14 of `doc/failures.rst`). In single-bench runs after
+that change the schematic gives 1.19 mV at slow and 66.3° at fast. At the slow corner the start-up does not settle. VREF swings between about
 0.23 V and 0.50 V, so the start-up post-processing gives no figure (notes
 3.9 and 3.10 of `doc/failures.rst`).
 
