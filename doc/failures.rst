@@ -224,8 +224,11 @@ divides the threshold term, and the start-up's copies on VG share a source
 resistor sized for the same drop. Single-bench runs with 30 samples on
 commit 07dc56f gave 1.01 mV at tt, 1.15 mV at slow and 0.95 mV at fast on
 the schematic, and the CI run recorded in the README gives 1.02 mV, 1.12 mV
-and 0.96 mV on the extracted core. The split by block (``make split``, 40 samples at tt, schematic, commit dae4ea5)
-is given below.
+and 0.96 mV on the extracted core. ``make mc`` at commit 328ae27 drew 300
+dies of the extracted core at each of two corners and gave 1.02 mV at tt
+(501.3 mV to 508.5 mV) and 1.12 mV at slow (532.6 mV to 540.5 mV). The split
+by block (``make split``, 40 samples at tt, schematic, commit dae4ea5) is
+given below.
 
 .. list-table::
    :header-rows: 1
