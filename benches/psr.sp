@@ -89,6 +89,8 @@ foreach c 32 0 63
   echo "code $c: averaged VRAW $&low_mv mV at 1.08 V, $&high_mv mV at 1.32 V"
   if $c = 32
     echo "psr_db = $&rejection"
+    let supply = {$p1}.v(vdd)
+    wrdata psr_sweep.txt supply average
   end
   if $c = 0
     echo "psr_code0_db = $&rejection"

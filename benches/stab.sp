@@ -98,6 +98,11 @@ foreach c 0 31 32 63
     let pm = 180 + phu
     let ugf_khz = ugf/1e3
     echo "code $c state $s: dc loop gain $&dcdb dB, crossover $&ugf_khz kHz, margin $&pm deg"
+    if $c = 32
+      if $s = 1
+        wrdata loop_gain.txt tdb tph
+      end
+    end
     if pm < $worst
       set worst = $&pm
     end
