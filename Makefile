@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 CONFIG  := signoff/cabvor.toml
 PHASE   := build/phase/cabvor_phase.spice
 
-.PHONY: all logic layout layout-picture sim mc split trim blocks crossings startup-cases \
+.PHONY: all logic flow layout layout-picture sim mc split trim blocks crossings startup-cases \
         startup-ramp-1ms startup-reset-late startup-clock-late test signoff clean
 
 all: logic test
@@ -19,6 +19,13 @@ logic: $(PHASE)
 
 $(PHASE): rtl/cabvor_phase.sv scripts/synth_phase.py
 	$(PYTHON) scripts/synth_phase.py
+
+# ----------------------------------------------------------------------------
+# Stock flow of the phase logic
+# ----------------------------------------------------------------------------
+# ORFS with the slow and fast corners, work in build/flow
+flow:
+	$(PYTHON) scripts/flow_phase.py
 
 # ----------------------------------------------------------------------------
 # Layout of the reference core

@@ -98,8 +98,9 @@ or a check could pass falsely.
      - A chain of kit delay cells kept through synthesis, cross-coupled
        NOR non-overlap, static drivers in ``cabvor_swapdrv``.
      - ``tran`` prints the dead time at the switch gates (rows
-       ``swap_dead_min`` and ``swap_dead_max``); the routed check is
-       pending with the flow
+       ``swap_dead_min`` and ``swap_dead_max``), and ``flow`` times the
+       gap of the routed phase logic at the fast Liberty corner (row
+       ``flow_gap``)
    * - DR-10
      - The CPU estimate left out faults and long start-up cases.
      - medium

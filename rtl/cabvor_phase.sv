@@ -58,19 +58,19 @@ module cabvor_phase (
   logic sample1_next;
 
   // S1 rises only after SH has fallen, through its own delay cells
-  (* keep, dont_touch = "true" *)
+  (* keep, dont_touch = 1 *)
   sg13g2_dlygate4sd3_1 u_s1_delay0 (.X(s1_delay_mid), .A(share_close));
-  (* keep, dont_touch = "true" *)
+  (* keep, dont_touch = 1 *)
   sg13g2_dlygate4sd3_1 u_s1_delay1 (.X(sample1_late), .A(s1_delay_mid));
 
   assign share_next   = (share_open & ~share_close) | ~run;
   assign sample1_next = (share_close & sample1_late) | ~run;
 
-  (* keep, dont_touch = "true" *)
+  (* keep, dont_touch = 1 *)
   sg13g2_buf_2 u_sh_driver (.X(SH), .A(share_next));
-  (* keep, dont_touch = "true" *)
+  (* keep, dont_touch = 1 *)
   sg13g2_buf_2 u_s1_driver (.X(S1), .A(sample1_next));
-  (* keep, dont_touch = "true" *)
+  (* keep, dont_touch = 1 *)
   sg13g2_buf_2 u_s2_driver (.X(S2), .A(sample2));
 
   // --------------------------------------------------------------------------
@@ -84,26 +84,26 @@ module cabvor_phase (
   logic [GapCells:0]   ph1_chain;
   logic [GapCells:0]   ph2_chain;
 
-  (* keep, dont_touch = "true" *)
+  (* keep, dont_touch = 1 *)
   sg13g2_inv_1  u_phase_inv (.Y(phase_n),   .A(count[1]));
-  (* keep, dont_touch = "true" *)
+  (* keep, dont_touch = 1 *)
   sg13g2_nor2_1 u_ph1_nor   (.Y(ph1_start), .A(count[1]), .B(PH2));
-  (* keep, dont_touch = "true" *)
+  (* keep, dont_touch = 1 *)
   sg13g2_nor2_1 u_ph2_nor   (.Y(ph2_start), .A(phase_n),  .B(PH1));
 
   assign ph1_chain[0] = ph1_start;
   assign ph2_chain[0] = ph2_start;
 
   for (genvar i = 0; i < GapCells; i++) begin : g_gap
-    (* keep, dont_touch = "true" *)
+    (* keep, dont_touch = 1 *)
     sg13g2_dlygate4sd3_1 u_ph1_delay (.X(ph1_chain[i+1]), .A(ph1_chain[i]));
-    (* keep, dont_touch = "true" *)
+    (* keep, dont_touch = 1 *)
     sg13g2_dlygate4sd3_1 u_ph2_delay (.X(ph2_chain[i+1]), .A(ph2_chain[i]));
   end
 
-  (* keep, dont_touch = "true" *)
+  (* keep, dont_touch = 1 *)
   sg13g2_buf_8 u_ph1_driver (.X(PH1), .A(ph1_chain[GapCells]));
-  (* keep, dont_touch = "true" *)
+  (* keep, dont_touch = 1 *)
   sg13g2_buf_8 u_ph2_driver (.X(PH2), .A(ph2_chain[GapCells]));
 
 endmodule

@@ -77,7 +77,8 @@ gives each row of the specification at every corner that it names.
 | VREF at the end of start-up | 0.460 V to 0.540 V | 0.5049 V | no figure | 0.4668 V | not run | missed at slow |
 | Phase margin, choppers static | ≥ 55° | 61.9° | 64.8° | 61.3° | 68.1° / 71.6° / no figure | met |
 | Model against transistors | ±1.5 mV | | | | | not built |
-| Phase-logic bench, reset test, flow slack and violations | 0 | | | | | not built |
+| Phase-logic bench and reset test | 0 | | | | | not built |
+| Flow slack and violations | slack ≥ 0, 0 violations | | | | | built after that run, see the phase logic flow note, section 3 |
 | Single-state sigma (stretch, printed only) | | 13.0 mV | | | | 12.8 times the averaged sigma |
 
 In that schematic run two of the 30 slow dies took ngspice's transient
