@@ -178,7 +178,8 @@ in `signoff/pending`, which CI prints at the end of its log.
 Besides `signoff`, the build uses ngspice with the kit's OSDI models, Yosys
 with its built-in `read_slang`, Icarus Verilog, GNU make and Python 3 with
 pytest. The core layout needs Magic and KLayout, whose Python module is taken
-from the interpreter named by `$PYTHON_EXE`. The kit is found under
+from the interpreter named by `$PYTHON_EXE`. The flow of the phase logic needs
+OpenROAD and OpenROAD-flow-scripts under `$FLOW_HOME`. The kit is found under
 `$PDK_ROOT` (`ihp-sg13g2`).
 
 ## 5 Use
@@ -196,6 +197,7 @@ The other targets are listed below.
 | Target | Action |
 |---|---|
 | `make logic` | synthesises the phase logic into `build/phase/` |
+| `make flow` | the stock OpenROAD flow of the phase logic into `build/flow/`, timed at the slow and fast Liberty corners |
 | `make mc` | 300 mismatch samples of averaged VREF at typical and slow |
 | `make trim` | the 64-code search over five temperatures by the box method |
 | `make blocks` | switch, filter and open-loop start-up benches of the design review |
@@ -217,8 +219,9 @@ core layout, runs `make test`, then `signoff run` on each configuration in
 | `cells/` | one SPICE subcircuit a block, and the levels `cabvor_analog` and `cabvor` |
 | `layout/` | Magic script that draws the reference core |
 | `rtl/` | phase generator |
+| `flow/` | settings, constraints and hook scripts of the stock flow of the phase logic |
 | `benches/` | ngspice decks of the sign-off and block benches |
 | `scripts/` | synthesis, trim search and post-processing, measurement code |
 | `tests/` | pytest tests of the measurement code, phase-logic slot test, cases in `tests/cases/` |
 | `signoff/` | sign-off configuration, the copied limits and the pending list |
-| `doc/` | design review and design failures |
+| `doc/` | design review, design failures and the phase logic flow |
