@@ -8,7 +8,7 @@ CONFIG  := signoff/cabvor.toml
 PHASE   := build/phase/cabvor_phase.spice
 
 .PHONY: all logic flow layout layout-picture sim mc split trim blocks crossings startup-cases \
-        startup-ramp-1ms startup-reset-late startup-clock-late test signoff clean
+        startup-ramp-1ms startup-reset-late startup-clock-late noise datasheet test signoff clean
 
 all: logic test
 
@@ -96,6 +96,15 @@ startup-reset-late: logic layout
 
 startup-clock-late: logic layout
 	$(SIGNOFF) sim $(CONFIG) startup --corner tt --samples 2 --at tclk=80u --out build/signoff/startup_clock_late
+
+# Output noise estimate in each static chop state, outside CI
+noise: logic layout
+	$(SIGNOFF) sim benches/noise.toml noise --corner tt,slow,fast --samples 0 --out build/signoff/noise
+
+# Datasheet from the folders under build/signoff, each named by its run:
+# make datasheet RUN="CI run of commit ..." MC="make mc at commit ..." NOISE="make noise at commit ..."
+datasheet:
+	$(PYTHON) scripts/datasheet.py --run "$(RUN)" --mc "$(MC)" --noise "$(NOISE)"
 
 signoff: logic layout
 	$(SIGNOFF) run $(CONFIG)
