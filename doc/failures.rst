@@ -505,3 +505,42 @@ ratio of 24.3 and 0.123 µA after the release (single-bench run of
 to the printed digits. Sweeping from the high-current end instead was tried
 and dropped, because the start-up's hysteresis then gives the other
 release point (0.48 at fast).
+
+3.15 Start-up cases outside CI
+------------------------------
+
+``make startup-cases`` ran the three start-up cases at tt on the nominal
+die and the two sampled dies of the start-up rows (extracted core, runs of
+commit 328ae27). At slow the 20 µs start-up itself relaxes (note 3.9), so
+a case there could not show its own effect, and none was run at slow.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Nominal die
+     - Sampled die 1
+     - Sampled die 2
+   * - RST_N released at 80 µs, 20 µs ramp
+     - settled 1.6 µs after the ramp, 0.5051 V
+     - settled 66.4 µs after the ramp, 0.5052 V
+     - settled at the ramp's end, 0.5055 V
+   * - clock started at 80 µs, 20 µs ramp
+     - stopped at 84.4 µs, "timestep too small" at the bench's clock buffer
+     - settled 66.4 µs after the ramp, 0.5052 V
+     - stopped at 134.4 µs, "timestep too small" at the bench's clock buffer
+   * - 1 ms ramp, every die
+     - no figure, the run passed the bench's 30 minute time-out
+     - no figure, as the nominal die
+     - no figure, as the nominal die
+
+While reset is held or the clock is stopped, the logic keeps chop state 1
+with S1 and SH closed, so VREF follows the state 1 level of VRAW. On the
+nominal die that level is the average, so VREF is within 1 % when the ramp
+ends and stays there after the release. On sampled die 1 the split puts
+the state 1 level more than 1 % from the average, and VREF comes within
+1 % 6.4 µs after the release, once the filter averages the two states. The
+stops with a late clock are the clock-edge stops of note 3.10, met here on
+the first edges after the core has settled, and they stand in the pending
+list. The 1 ms ramp now runs on the nominal die with longer time-outs
+(``benches/long.toml``).
