@@ -1,0 +1,47 @@
+# ============================================================================
+# test_datasheet.py   inputs and formatting of the datasheet writer
+# ============================================================================
+
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
+import datasheet  # noqa: E402
+
+
+def test_limits_read_as_written():
+    assert datasheet.limit_text({"min": 0.46, "max": 0.54, "unit": "V"}) == "0.46 to 0.54 V"
+    assert datasheet.limit_text({"max": 2, "unit": "mV"}) == "≤ 2 mV"
+    assert datasheet.limit_text({"min": 45, "unit": "dB"}) == "≥ 45 dB"
+    assert datasheet.limit_text({}) == "printed only"
+
+
+def test_values_by_row(tmp_path):
+    (tmp_path / "spec").mkdir()
+    (tmp_path / "spec" / "values.csv").write_text(
+        "row,where,value,unit,netlist\n"
+        "psr_dc,tt,56.2,dB,schematic\n"
+        "psr_dc,slow,51.6,dB,schematic\n")
+    values = datasheet.read_values(tmp_path)
+    assert values["psr_dc"] == [("tt", 56.2, "dB"), ("slow", 51.6, "dB")]
+    assert datasheet.corner_value(values, "psr_dc", "slow") == "51.60"
+    assert datasheet.corner_value(values, "psr_dc", "fast") == ""
+
+
+def test_missing_or_garbled_values_fail(tmp_path):
+    with pytest.raises(datasheet.DatasheetError, match="not found"):
+        datasheet.read_values(tmp_path)
+    (tmp_path / "spec").mkdir()
+    (tmp_path / "spec" / "values.csv").write_text("name,figure\npsr,56\n")
+    with pytest.raises(datasheet.DatasheetError, match="columns"):
+        datasheet.read_values(tmp_path)
+
+
+def test_printed_value_must_be_there(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("trim_code = 34\n")
+    assert datasheet.printed(log, "trim_code") == 34
+    with pytest.raises(datasheet.DatasheetError, match="tc_ppm"):
+        datasheet.printed(log, "tc_ppm")
