@@ -7,8 +7,8 @@ SIGNOFF ?= signoff
 CONFIG  := signoff/cabvor.toml
 PHASE   := build/phase/cabvor_phase.spice
 
-.PHONY: all logic layout layout-picture sim mc split trim blocks crossings startup-cases \
-        startup-ramp-1ms startup-reset-late startup-clock-late test signoff clean
+.PHONY: all logic logic-bench reset-test layout layout-picture sim mc split trim blocks crossings \
+        startup-cases startup-ramp-1ms startup-reset-late startup-clock-late test signoff clean
 
 all: logic test
 
@@ -17,8 +17,16 @@ all: logic test
 # ----------------------------------------------------------------------------
 logic: $(PHASE)
 
-$(PHASE): rtl/cabvor_phase.sv scripts/synth_phase.py
+$(PHASE): rtl/cabvor_phase.sv scripts/synth_phase.py scripts/liberty_logic.py
 	$(PYTHON) scripts/synth_phase.py
+
+# Icarus benches of the synthesised netlist at the slow, typical and fast
+# Liberty delays. The logic bench needs the model in model/.
+logic-bench: logic
+	$(PYTHON) scripts/logic_bench.py
+
+reset-test: logic
+	$(PYTHON) scripts/reset_test.py
 
 # ----------------------------------------------------------------------------
 # Layout of the reference core

@@ -63,23 +63,11 @@ XLOAD VSS   VLOAD VTAIL VTAIL sg13_lv_pmos w=4u l=1u
 * Reset state of the phase logic as a starting guess
 * ----------------------------------------------------------------------------
 * The PH1/PH2 non-overlap ring is determinate in reset, yet its 22 delay
-* cells defeat gmin and source stepping at ss, -20 C. These guesses are the
-* reset values of the logic and only start the Newton iteration.
-.nodeset v(xdut.xphase.run)=0 v(xdut.xphase.count_0)=0 v(xdut.xphase.count_1)=0
-+ v(xdut.xphase.share_open)=0 v(xdut.xphase.share_close)=0 v(xdut.xphase.sample2)=0
-+ v(xdut.xphase.phase_n)={vdd} v(xdut.xphase.sample1_next)={vdd} v(xdut.xphase.share_next)={vdd}
-+ v(xdut.xphase.s1_delay_mid)=0 v(xdut.xphase.sample1_late)=0
-+ v(xdut.xphase.ph1_chain_0)={vdd} v(xdut.xphase.ph2_chain_0)=0
-+ v(xdut.xphase.ph1_chain_1)={vdd} v(xdut.xphase.ph2_chain_1)=0
-+ v(xdut.xphase.ph1_chain_2)={vdd} v(xdut.xphase.ph2_chain_2)=0
-+ v(xdut.xphase.ph1_chain_3)={vdd} v(xdut.xphase.ph2_chain_3)=0
-+ v(xdut.xphase.ph1_chain_4)={vdd} v(xdut.xphase.ph2_chain_4)=0
-+ v(xdut.xphase.ph1_chain_5)={vdd} v(xdut.xphase.ph2_chain_5)=0
-+ v(xdut.xphase.ph1_chain_6)={vdd} v(xdut.xphase.ph2_chain_6)=0
-+ v(xdut.xphase.ph1_chain_7)={vdd} v(xdut.xphase.ph2_chain_7)=0
-+ v(xdut.xphase.ph1_chain_8)={vdd} v(xdut.xphase.ph2_chain_8)=0
-+ v(xdut.xphase.ph1_chain_9)={vdd} v(xdut.xphase.ph2_chain_9)=0
-+ v(xdut.xphase.ph1_chain_10)={vdd} v(xdut.xphase.ph2_chain_10)=0
+* cells defeat gmin and source stepping at ss, -20 C. Synthesis writes the
+* reset value of each named net of the logic as a .nodeset, which only
+* starts the Newton iteration. ngspice ignores a nodeset on a missing node
+* with a warning, so tran_post.py rejects a log that holds one.
+.include build/phase/cabvor_phase_nodesets.spice
 
 * KLU, because SPARSE stalls in gmin stepping on the extracted core's
 * resistor chains at the slow corner.

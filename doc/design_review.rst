@@ -90,7 +90,9 @@ or a check could pass falsely.
      - ``tran`` takes its own static states and prints ``vraw_split_mv``.
        Rows on the same figures with fixed-seed samples are pending
        (``chop_sampled``).
-     - ``tran``; the planted fault "S2 in slot 3" is pending
+     - ``tran``; the ``logic`` bench checks every sample slot and the
+       settled VREF of the model, and the planted fault ``s2_in_state_1``
+       puts S2 into chop state 1
    * - DR-9
      - One delay cell gives no usable gap, and phase edges of 12 ns to
        25 ns let all four switches conduct together.
@@ -98,8 +100,9 @@ or a check could pass falsely.
      - A chain of kit delay cells kept through synthesis, cross-coupled
        NOR non-overlap, static drivers in ``cabvor_swapdrv``.
      - ``tran`` prints the dead time at the switch gates (rows
-       ``swap_dead_min`` and ``swap_dead_max``); the routed check is
-       pending with the flow
+       ``swap_dead_min`` and ``swap_dead_max``); the ``logic`` bench
+       checks the gap at the logic outputs with the kit's slow, typical
+       and fast Liberty delays; the routed check is pending with the flow
    * - DR-10
      - The CPU estimate left out faults and long start-up cases.
      - medium

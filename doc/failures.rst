@@ -143,6 +143,9 @@ uses converged on its own, so the cause is the PH1/PH2 non-overlap ring of
 methods. The bench now gives the reset values of the logic as ``.nodeset``
 guesses, and the operating point is found by dynamic gmin stepping in about
 10 s.
+The guesses are written by ``scripts/synth_phase.py`` from the netlist it
+synthesises, and the post-processing rejects a log in which ngspice ignored
+a guess on a node that is not in the netlist.
 
 2.5 Slow operating points in the trim and stability searches
 ------------------------------------------------------------

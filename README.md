@@ -77,7 +77,7 @@ gives each row of the specification at every corner that it names.
 | VREF at the end of start-up | 0.460 V to 0.540 V | 0.5049 V | no figure | 0.4668 V | not run | missed at slow |
 | Phase margin, choppers static | ≥ 55° | 61.9° | 64.8° | 61.3° | 68.1° / 71.6° / no figure | met |
 | Model against transistors | ±1.5 mV | | | | | not built |
-| Phase-logic bench, reset test, flow slack and violations | 0 | | | | | not built |
+| Phase-logic bench, reset test, flow slack and violations | 0 | | | | | reset test met in a single-bench run (`doc/phase_logic.rst`), logic bench waits for the model, flow not built |
 | Single-state sigma (stretch, printed only) | | 13.0 mV | | | | 12.8 times the averaged sigma |
 
 In that schematic run two of the 30 slow dies took ngspice's transient
@@ -126,8 +126,9 @@ fast. The longest bench run of the CI run took 1014 s of CPU
 
 Every missed row and every part not built yet stands in `signoff/pending`
 with its reason. The design failures met so far are in `doc/failures.rst`,
-the review findings in `doc/design_review.rst` and the block bench results
-in `doc/block_benches.rst`.
+the review findings in `doc/design_review.rst`, the block bench results
+in `doc/block_benches.rst` and the phase-logic benches in
+`doc/phase_logic.rst`.
 
 ## 3 Core layout
 
@@ -175,8 +176,8 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands
 in `signoff/pending`, which CI prints at the end of its log.
 
 Besides `signoff`, the build uses ngspice with the kit's OSDI models, Yosys
-with its built-in `read_slang`, Icarus Verilog, GNU make and Python 3 with
-pytest. The core layout needs Magic and KLayout, whose Python module is taken
+with its built-in `read_slang`, Icarus Verilog, OpenSTA (`sta`, for the cell
+delays of the phase-logic benches), GNU make and Python 3 with pytest. The core layout needs Magic and KLayout, whose Python module is taken
 from the interpreter named by `$PYTHON_EXE`. The kit is found under
 `$PDK_ROOT` (`ihp-sg13g2`).
 
@@ -195,6 +196,8 @@ The other targets are listed below.
 | Target | Action |
 |---|---|
 | `make logic` | synthesises the phase logic into `build/phase/` |
+| `make logic-bench` | the self-checking phase-logic bench around the model, in Icarus at three delay corners |
+| `make reset-test` | the Icarus reset test of the phase logic, which fails on any unknown output |
 | `make mc` | 300 mismatch samples of averaged VREF at typical and slow |
 | `make trim` | the 64-code search over five temperatures by the box method |
 | `make blocks` | switch, filter and open-loop start-up benches of the design review |
@@ -216,8 +219,8 @@ core layout, runs `make test`, then `signoff run` on each configuration in
 | `cells/` | one SPICE subcircuit a block, and the levels `cabvor_analog` and `cabvor` |
 | `layout/` | Magic script that draws the reference core |
 | `rtl/` | phase generator |
-| `benches/` | ngspice decks of the sign-off and block benches |
+| `benches/` | ngspice decks of the sign-off and block benches, Icarus testbenches of the phase logic |
 | `scripts/` | synthesis, trim search and post-processing, measurement code |
 | `tests/` | pytest tests of the measurement code, phase-logic slot test, cases in `tests/cases/` |
 | `signoff/` | sign-off configuration, the copied limits and the pending list |
-| `doc/` | design review and design failures |
+| `doc/` | design review, design failures, block bench results and phase-logic verification |
