@@ -160,6 +160,15 @@ only a warning, so ``scripts/op_check.py``, which the post-processing of
 generated file holds the same 33 nets with the same values as the guesses
 that were typed into the deck before.
 
+With the generated file, the ``tran`` bench at tt (``signoff sim
+signoff/cabvor.toml tran --corner tt -j 1`` on the extracted core, nominal
+die, 820 s of analysis time) found its operating point by dynamic gmin
+stepping as before and gave the figures of the last CI run at tt: settled
+VREF 0.5051 V, settled mean 0.140 mV above averaged VREF, ripple 51.5 µV
+and supply current 26.5 µA. Renaming one node of the file in a copy of
+that deck left ngspice to warn and solve the operating point, and
+``op_check.py`` then rejected the log.
+
 6 Planted fault
 ===============
 
