@@ -77,8 +77,7 @@ gives each row of the specification at every corner that it names.
 | VREF at the end of start-up | 0.460 V to 0.540 V | 0.5049 V | no figure | 0.4668 V | not run | missed at slow |
 | Phase margin, choppers static | ≥ 55° | 61.9° | 64.8° | 61.3° | 68.1° / 71.6° / no figure | met |
 | Model against transistors | ±1.5 mV | | | | | not built |
-| Phase-logic bench and reset test | 0 | | | | | not built |
-| Flow slack and violations | slack ≥ 0, 0 violations | | | | | built after that run, see the phase logic flow note, section 3 |
+| Phase-logic bench, reset test, flow slack and violations | 0 | | | | | from the CI run to come, see section 2 of the phase logic note |
 | Single-state sigma (stretch, printed only) | | 13.0 mV | | | | 12.8 times the averaged sigma |
 
 In that schematic run two of the 30 slow dies took ngspice's transient
@@ -127,8 +126,9 @@ fast. The longest bench run of the CI run took 1014 s of CPU
 
 Every missed row and every part not built yet stands in `signoff/pending`
 with its reason. The design failures met so far are in `doc/failures.rst`,
-the review findings in `doc/design_review.rst` and the block bench results
-in `doc/block_benches.rst`.
+the review findings in `doc/design_review.rst`, the block bench results
+in `doc/block_benches.rst` and the phase-logic benches in
+`doc/phase_logic.rst`.
 
 ## 3 Core layout
 
@@ -176,8 +176,9 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands
 in `signoff/pending`, which CI prints at the end of its log.
 
 Besides `signoff`, the build uses ngspice with the kit's OSDI models, Yosys
-with its built-in `read_slang`, Icarus Verilog, GNU make and Python 3 with
-pytest. The core layout needs Magic and KLayout, whose Python module is taken
+with its built-in `read_slang`, Icarus Verilog, OpenSTA (`sta`, for the cell
+delays of the phase-logic benches), GNU make and Python 3 with pytest and
+matplotlib. The core layout needs Magic and KLayout, whose Python module is taken
 from the interpreter named by `$PYTHON_EXE`. The flow of the phase logic needs
 OpenROAD and OpenROAD-flow-scripts under `$FLOW_HOME`. The kit is found under
 `$PDK_ROOT` (`ihp-sg13g2`).
@@ -198,6 +199,8 @@ The other targets are listed below.
 |---|---|
 | `make logic` | synthesises the phase logic into `build/phase/` |
 | `make flow` | the stock OpenROAD flow of the phase logic into `build/flow/`, timed at the slow and fast Liberty corners |
+| `make logic-bench` | the self-checking phase-logic bench around the model, in Icarus at three delay corners |
+| `make reset-test` | the Icarus reset test of the phase logic, which fails on any unknown output |
 | `make mc` | 300 mismatch samples of averaged VREF at typical and slow |
 | `make trim` | the 64-code search over five temperatures by the box method |
 | `make blocks` | switch, filter and open-loop start-up benches of the design review |
@@ -227,3 +230,8 @@ core layout, runs `make test`, then `signoff run` on each configuration in
 | `tests/` | pytest tests of the measurement code, phase-logic slot test, cases in `tests/cases/` |
 | `signoff/` | sign-off configuration, the copied limits and the pending list |
 | `doc/` | design review, design failures and the phase logic flow |
+| `benches/` | ngspice decks of the sign-off and block benches, Icarus testbenches of the phase logic |
+| `scripts/` | synthesis, trim search and post-processing, measurement code |
+| `tests/` | pytest tests of the measurement code, phase-logic slot test, cases in `tests/cases/` |
+| `signoff/` | sign-off configuration, the copied limits and the pending list |
+| `doc/` | design review, design failures, block bench results and phase-logic verification |
