@@ -8,7 +8,7 @@ CONFIG  := signoff/cabvor.toml
 PHASE   := build/phase/cabvor_phase.spice
 
 .PHONY: all logic layout layout-picture sim mc split trim blocks crossings startup-cases \
-        startup-ramp-1ms startup-reset-late startup-clock-late test signoff clean
+        startup-ramp-1ms startup-reset-late startup-clock-late model model-mc model-trim test signoff clean
 
 all: logic test
 
@@ -89,6 +89,28 @@ startup-reset-late: logic layout
 
 startup-clock-late: logic layout
 	$(SIGNOFF) sim $(CONFIG) startup --corner tt --samples 2 --at tclk=80u --out build/signoff/startup_clock_late
+
+# ----------------------------------------------------------------------------
+# Real-number model
+# ----------------------------------------------------------------------------
+# The model bench fits the model from block simulations, runs it in
+# Verilator and compares it with the transistors at the same corner.
+MODEL_TT := build/signoff/model_tt
+MODEL_MC := build/signoff/model_mc
+
+model: logic layout
+	$(SIGNOFF) sim $(CONFIG) model --corner tt -j 1 --out $(MODEL_TT)
+
+# Fits of ten sampled dies, for the spread of the drawn parameters
+model-mc: logic layout
+	$(SIGNOFF) sim $(CONFIG) model --corner tt --samples 10 -j 2 --out $(MODEL_MC)
+
+# Best trim code of 1000 dies drawn from that spread, in the model
+model-trim: model model-mc
+	mkdir -p build/model_trim
+	$(PYTHON) scripts/model_records.py --nominal $(MODEL_TT)/spec/model/tt/model.params \
+	    --samples $(MODEL_MC)/spec/model --draws 1000 --seed 1 --out build/model_trim \
+	    | tee build/model_trim/record.txt
 
 signoff: logic layout
 	$(SIGNOFF) run $(CONFIG)

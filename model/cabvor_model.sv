@@ -28,6 +28,7 @@ module cabvor_model (
   real   mir_d [1:4];
   real   mir_h [0:3];
   real   ota_vos1, ota_vos2, ota_gain, ota_cm, ota_vg_ref, ota_vb_ref;
+  real   ota_ia1, ota_ia2, ota_ib1, ota_ib2, start_ib;
   real   flt_k, flt_alpha, flt_track_ns;
   bit    loaded = 0;
 
@@ -104,6 +105,11 @@ module cabvor_model (
     ota_cm     = param("ota_cm");
     ota_vg_ref = param("ota_vg_ref");
     ota_vb_ref = param("ota_vb_ref");
+    ota_ia1    = param("ota_ia1");
+    ota_ia2    = param("ota_ia2");
+    ota_ib1    = param("ota_ib1");
+    ota_ib2    = param("ota_ib2");
+    start_ib   = param("start_ib");
 
     flt_k        = param("flt_k");
     flt_alpha    = param("flt_alpha");
@@ -182,7 +188,8 @@ module cabvor_model (
   // --------------------------------------------------------------------------
   // For a foot current I_Y, node B is the foot anode plus the drop on R1 and
   // the foot switch, the mirror copies I_B into branch A, and the amplifier
-  // sets node A from node B with its offset. The residual is the branch A
+  // sets node A from node B with its offset. The amplifier and start-up
+  // inputs put their own small currents into nodes A and B. The residual is the branch A
   // DTMOST voltage less its anode, which falls through zero once. Node B,
   // I_B and the unit-current log are left in node_b, current_b and ell.
   real node_b, current_b, ell;
@@ -191,14 +198,15 @@ module cabvor_model (
     real anode_f, gate, offset, node_a, current_a, current_x, anode;
     anode_f   = dtmost_voltage(foot_current) + ((state == 1) ? dtm_dv : 0.0);
     node_b    = anode_f + (r1_resistance(code, state) + switch_resistance(SWF, anode_f)) * foot_current;
-    current_b = node_b / resistance(R2B) - leak(R2B) + foot_current;
+    current_b = node_b / resistance(R2B) - leak(R2B) + foot_current
+                - ((state == 1) ? ota_ib1 : ota_ib2) - start_ib;
     ell       = $ln(current_b / 2.0 / drain_factor(node_b, 0.0) / 0.5e-6);
     gate      = supply - (mir_h[0] + mir_h[1] * ell + mir_h[2] * ell * ell + mir_h[3] * ell * ell * ell);
     offset    = ((state == 1) ? ota_vos1 : ota_vos2) + (gate - ota_vg_ref) / ota_gain
                 + ota_cm * (node_b - ota_vb_ref);
     node_a    = node_b - offset;
     current_a = mir_ratio_a * current_b * drain_factor(node_a, ell) / drain_factor(node_b, ell);
-    current_x = current_a - node_a / resistance(R2A) + leak(R2A);
+    current_x = current_a + ((state == 1) ? ota_ia1 : ota_ia2) - node_a / resistance(R2A) + leak(R2A);
     if (current_x <= 1.0e-12) return -1.0;
     anode = node_a;
     repeat (3) anode = node_a - switch_resistance(SWA, anode) * current_x;

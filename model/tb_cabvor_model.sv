@@ -48,6 +48,15 @@ module tb_cabvor_model;
   endtask
 
   initial begin
+    // averaged level at every code, for the trim records
+    if ($test$plusargs("sweep")) begin
+      for (int value = 0; value < 64; value++) begin
+        TRIM = value[5:0];
+        #10 $display("code_vavg_mv %0d %.6f", value, 1000.0 * VAVG);
+      end
+      $finish;
+    end
+
     if (!$value$plusargs("trim=%d", code)) code = 32;
     if (!$value$plusargs("periods=%d", periods)) periods = 40;
     TRIM = code[5:0];

@@ -45,22 +45,25 @@ def unique_temperatures(corner, others):
 
 
 def dtmost_deck(env):
+    # Every pin at the anode level, so no open switch leaks into an anode.
+    # At ff, 105 C a switch with its far side at VSS adds about 5 % to the
+    # foot current.
     lines = [HEAD.format(title="cabvor model fit: DTMOST pair", **env),
              f"XCORE {CORE_PINS} cabvor_core",
              "VGXA GXA 0 0", "VGXF GXF 0 0", "VGYA GYA 0 0", "VGYF GYF 0 0",
              *[f"VT{k} TRIM{k} 0 0" for k in range(6)],
-             "VXP XP 0 0.3", "VYP YP 0 0.3",
+             "VN  N 0 0.3", "VSX N XP 0", "VSY N YP 0", "VSA N VA 0", "VSB N VB 0", "VSR N VRAW 0",
              ".control", "set num_threads=1", "set wr_singlescale"]
     for index, temp in enumerate(unique_temperatures(env["temp"], DTMOST_TEMPERATURES)):
         lines += [f"option temp={temp}",
-                  "dc VXP 0.10 0.60 0.004",
-                  "let ix = -i(vxp)",
-                  f"wrdata dtmost_x_{index}.txt ix",
-                  "dc VYP 0.10 0.60 0.004",
-                  "let iy = -i(vyp)",
-                  f"wrdata dtmost_y_{index}.txt iy"]
+                  "dc VN {} {} {}".format(*DTMOST_LEVELS),
+                  "let ix = i(vsx)", "let iy = i(vsy)",
+                  f"wrdata dtmost_{index}.txt ix iy"]
     lines += ["rusage all", ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+DTMOST_LEVELS = (0.10, 0.60, 0.004)
 
 
 def _fixture(env, title, code, sources):
@@ -183,22 +186,28 @@ OTA_STEP = 20e-6
 OTA_COMMON = 0.02
 
 
-def ota_deck(env, vb, ibias):
-    lines = [HEAD.format(title="cabvor model fit: error amplifier", **env),
+def ota_deck(env, vb, vg, ibias):
+    vdd = env["vdd"]
+    lines = [HEAD.format(title="cabvor model fit: error amplifier and start-up inputs", **env),
              "VDD  VDD 0 {vdd}",
-             "VPH1 PH1 0 {vdd}", "VPH2 PH2 0 0",
+             f"VPH1 PH1 0 {vdd}", "VPH2 PH2 0 0",
              f"IBI  VDD IBIAS {ibias:.6e}",
              f"VINP INP 0 {vb:.6f}",
              f"VINN INN 0 {vb:.6f}",
              "XOTA VDD 0 INP INN OUT PH1 PH2 IBIAS cabvor_ota",
-             ".control", "set num_threads=1", "set wr_singlescale"]
-    for state, (ph1, ph2) in ((1, ("{vdd}", 0)), (2, (0, "{vdd}"))):
-        lines += [f"alter VPH1 dc = {env['vdd'] if ph1 else 0}", f"alter VPH2 dc = {env['vdd'] if ph2 else 0}"]
+             "* start-up with the loop's gate and node B",
+             f"VSG  SG  0 {vg:.6f}",
+             f"VSEN SEN 0 {vb:.6f}",
+             "XSTART VDD 0 SG SEN cabvor_startup",
+             ".control", "set num_threads=1", "set wr_singlescale",
+             "op", "let isense = i(vsen)", "wrdata startup.txt isense"]
+    for state, (ph1, ph2) in ((1, (vdd, 0)), (2, (0, vdd))):
+        lines += [f"alter VPH1 dc = {ph1}", f"alter VPH2 dc = {ph2}"]
         for number, common in enumerate((vb, vb - OTA_COMMON, vb + OTA_COMMON)):
             lines += [f"alter VINP dc = {common:.6f}",
                       f"dc VINN {common - OTA_SPAN:.6f} {common + OTA_SPAN:.6f} {OTA_STEP}",
-                      "let vout = v(out)",
-                      f"wrdata ota_{state}_{number}.txt vout"]
+                      "let vout = v(out)", "let inp = i(vinp)", "let inn = i(vinn)",
+                      f"wrdata ota_{state}_{number}.txt vout inp inn"]
     lines += ["rusage all", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -337,7 +346,7 @@ def grid(start, stop, step):
 # Fits
 # ----------------------------------------------------------------------------
 DTMOST_ORDER = (5, 3)
-DTMOST_WINDOW = (0.03e-6, 12e-6)
+DTMOST_WINDOW = (0.06e-6, 12e-6)
 
 
 def tau(temp):
@@ -548,14 +557,15 @@ def solve_state(p, state, code, temp=None, vdd=None):
     def branch(foot_current):
         anode_f = dtmost_voltage(p, foot_current, temp) + shift_f
         node_b = anode_f + (r1 + switch_resistance(p, "swf", vdd, anode_f, temp)) * foot_current
-        current_b = node_b / r2b - leak(p, "r2b", temp) + foot_current
+        # the mirror's share of node B, less what the amplifier and start-up inputs put in
+        current_b = node_b / r2b - leak(p, "r2b", temp) + foot_current - p[f"ota_ib{state}"] - p["start_ib"]
         ell = math.log(current_b / 2 / drain_factor(p, node_b, 0.0) / 0.5e-6)
         gate = vdd - sum(p[f"mir_h{k}"] * ell ** k for k in range(4))
         offset = (p[f"ota_vos{state}"] + (gate - p["ota_vg_ref"]) / p["ota_gain"]
                   + p["ota_cm"] * (node_b - p["ota_vb_ref"]))
         node_a = node_b - offset
         current_a = p["mir_ratio_a"] * current_b * drain_factor(p, node_a, ell) / drain_factor(p, node_b, ell)
-        current_x = current_a - node_a / r2a + leak(p, "r2a", temp)
+        current_x = current_a + p[f"ota_ia{state}"] - node_a / r2a + leak(p, "r2a", temp)
         return node_a, node_b, current_b, current_x, gate, ell
 
     def residual(foot_current):
@@ -644,16 +654,15 @@ def run_deck(folder, name, text):
 
 def characterise_dtmost(folder, env):
     temperatures = unique_temperatures(env["temp"], DTMOST_TEMPERATURES)
-    levels = grid(0.10, 0.60, 0.004)
-    data = {}
-    for device in ("x", "y"):
-        current, temp, voltage = [], [], []
-        for index, value in enumerate(temperatures):
-            table = read_columns(folder / f"dtmost_{device}_{index}.txt", 2, len(levels))
-            voltage += list(table[:, 0])
-            current += list(table[:, 1])
-            temp += [value] * len(table)
-        data[device] = (np.array(current), np.array(temp), np.array(voltage))
+    levels = grid(*DTMOST_LEVELS)
+    data = {"x": ([], [], []), "y": ([], [], [])}
+    for index, value in enumerate(temperatures):
+        table = read_columns(folder / f"dtmost_{index}.txt", 3, len(levels))
+        for device, column in (("x", 1), ("y", 2)):
+            data[device][0].extend(table[:, column])
+            data[device][1].extend([value] * len(table))
+            data[device][2].extend(table[:, 0])
+    data = {device: tuple(np.array(values) for values in columns) for device, columns in data.items()}
     params, worst = fit_dtmost(*data["x"])
     # Y less X at the same current, over the fit window at the corner
     current, temp, voltage = data["y"]
@@ -781,21 +790,27 @@ def characterise_mirror(folder, env):
 
 
 def characterise_ota(folder, env, node_b, gate):
+    """Input offset, gain and common-mode term, and the currents that the
+    amplifier and start-up inputs put into nodes A and B."""
     params = {}
     steps = int(round(2 * OTA_SPAN / OTA_STEP)) + 1
     for state in (1, 2):
         crossings = []
         for number, common in enumerate((node_b, node_b - OTA_COMMON, node_b + OTA_COMMON)):
-            table = read_columns(folder / f"ota_{state}_{number}.txt", 2, steps)
+            table = read_columns(folder / f"ota_{state}_{number}.txt", 4, steps)
             difference = common - table[:, 0]
             order = np.argsort(difference)
             crossings.append(ota_crossing(difference[order], table[order, 1], gate))
+            if number == 0:
+                params[f"ota_ib{state}"] = float(np.interp(crossings[0][0], difference[order], table[order, 2]))
+                params[f"ota_ia{state}"] = float(np.interp(crossings[0][0], difference[order], table[order, 3]))
         params[f"ota_vos{state}"] = crossings[0][0]
         if state == 1:
             params["ota_gain"] = crossings[0][1]
             params["ota_cm"] = (crossings[2][0] - crossings[1][0]) / (2 * OTA_COMMON)
     params["ota_vg_ref"] = gate
     params["ota_vb_ref"] = node_b
+    params["start_ib"] = float(read_columns(folder / "startup.txt", 2, 1)[0, 1])
     return params
 
 
@@ -870,10 +885,11 @@ def fit_all(folder, env, code):
     # The amplifier and filter are fitted at the operating point that the
     # other blocks give with an ideal amplifier.
     params.update({"ota_vos1": 0.0, "ota_vos2": 0.0, "ota_gain": 1e12, "ota_cm": 0.0,
-                   "ota_vg_ref": 0.0, "ota_vb_ref": 0.0})
+                   "ota_vg_ref": 0.0, "ota_vb_ref": 0.0, "ota_ia1": 0.0, "ota_ia2": 0.0,
+                   "ota_ib1": 0.0, "ota_ib2": 0.0, "start_ib": 0.0})
     point = solve_state(params, 1, code)
     bias = params["mir_ratio_bias"] * point["ib"]
-    run_deck(folder, "ota", ota_deck(env, point["vb"], bias))
+    run_deck(folder, "ota", ota_deck(env, point["vb"], point["vg"], bias))
     params.update(characterise_ota(folder, env, point["vb"], point["vg"]))
     run_deck(folder, "filter", filter_deck(env, point["vraw"], resistance(params, "r3", env["temp"])))
     params.update(characterise_filter(folder, point["vraw"]))
