@@ -153,7 +153,7 @@ def foot_deck(env, code, mode):
                 lines += [*_trim(code, gate), *on(gate), *sweep, f"wrdata {name}.txt ib"]
     if mode == "Y":
         lines += [f"option temp={env['temp']}", *on(vdd)]
-        for value in ANCHOR_CODES:
+        for value in sorted(set(ANCHOR_CODES) | {code}):
             lines += [*_trim(value, vdd), *sweep, f"wrdata code_{value}.txt ib"]
     return "\n".join(lines + ["rusage all", ".endc", ".end"]) + "\n"
 
@@ -166,7 +166,7 @@ def mirror_deck(env):
              "VN   N   0 0.4",
              "VIA  IA    N 0", "VIB  IB    N 0", "VIR  IRAW  N 0", "VIO  IBIAS N 0",
              ".control", "set num_threads=1", "set wr_singlescale",
-             "dc VG {} {} {} VN {} {} {}".format(*MIRROR_GATE_DROP_SWEEP(env["vdd"]), *MIRROR_DRAIN),
+             "dc VG {} {} {} VN {} {} {}".format(*mirror_gate_sweep(env["vdd"]), *MIRROR_DRAIN),
              "let ia = i(via)", "let ib = i(vib)", "let ir = i(vir)", "let io = i(vio)",
              "wrdata mirror.txt ia ib ir io",
              "rusage all", ".endc", ".end"]
@@ -177,7 +177,7 @@ MIRROR_DRAIN = (0.20, 0.65, 0.05)
 MIRROR_DROP = (0.45, 0.90, 0.005)
 
 
-def MIRROR_GATE_DROP_SWEEP(vdd):
+def mirror_gate_sweep(vdd):
     return (round(vdd - MIRROR_DROP[1], 6), round(vdd - MIRROR_DROP[0], 6), MIRROR_DROP[2])
 
 
@@ -769,10 +769,8 @@ def characterise_foot(folder, env, code):
     params["r1_code0"] = solution[0]
     params.update({f"r1_step{k}": solution[k + 1] for k in range(6)})
 
-    state1 = foot_path(folder / f"code_{code}.txt") if code in ANCHOR_CODES else None
+    state1 = foot_path(folder / f"code_{code}.txt")
     state2 = foot_path(folder / "state2.txt")
-    if state1 is None:
-        raise FitError(f"code {code} is not among the anchor codes")
     params["r1_state2"] = float(np.mean(state2[:, 2] - state1[:, 2]))
     return params, worst
 

@@ -105,7 +105,7 @@ def main():
     folder = Path(args.out)
     folder.mkdir(parents=True, exist_ok=True)
     nominal = model_fit.read_params(args.nominal)
-    samples = [model_fit.read_params(path) for path in sorted(Path(args.samples).glob("*/model.params"))]
+    samples = [model_fit.read_params(path) for path in sorted(Path(args.samples).glob("*_sample_*/model.params"))]
     table = spread(samples)
     binary = build(folder)
 

@@ -76,7 +76,7 @@ gives each row of the specification at every corner that it names.
 | Start-up time after a 20 µs ramp | ≤ 150 µs | 41.3 µs | no figure | 29.2 µs | not run | missed at slow |
 | VREF at the end of start-up | 0.460 V to 0.540 V | 0.5049 V | no figure | 0.4668 V | not run | missed at slow |
 | Phase margin, choppers static | ≥ 55° | 61.9° | 64.8° | 61.3° | 68.1° / 71.6° / no figure | met |
-| Model against transistors | ±1.5 mV | | | | | not built |
+| Model against transistors | ±1.5 mV | -0.08 mV | -0.19 mV | -0.60 mV | | met in single-bench runs of commit 114cab7, not yet in a CI run (cabvor model, section 4) |
 | Phase-logic bench, reset test, flow slack and violations | 0 | | | | | not built |
 | Single-state sigma (stretch, printed only) | | 13.0 mV | | | | 12.8 times the averaged sigma |
 
