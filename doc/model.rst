@@ -221,7 +221,35 @@ each die the model sweeps all 64 codes at -20, 11.25, 42.5, 73.75 and
 105 °C and picks the code by the box method. The parameters are drawn
 independently, except the two amplifier offsets, which are drawn as their
 mean and half difference, and the R1 steps, which scale with R1 at code
-0. TRIM_RECORD
+0. The table gives the record of commit 7319edc (``make model-mc`` run with
+``-j 1``, then ``scripts/model_records.py`` with the arguments of ``make
+model-trim``, 164 s of CPU for the draws). Every figure comes from the
+model.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - Best code of the nominal fit
+     - 39
+   * - Box coefficient of the nominal fit at that code
+     - 65.8 ppm/°C
+   * - Untrimmed sigma of VAVG over the draws
+     - 1.30 mV
+   * - Best code, mean and sigma
+     - 39.1, 0.49
+   * - Best code, range
+     - 38 to 40, none at 0 or 63
+   * - Box coefficient at the best code, median and worst
+     - 65.8 and 67.2 ppm/°C, none above 80
+
+The trim bench on transistors gave 53.2 ppm/°C at tt in the CI run of
+commit a7f528d, so the model's temperature curve is 13 ppm/°C steeper than
+the transistors' at its best code. The spread of the code is the figure
+this record is for. The ten sampled fits give the amplifier offset of one
+state a sigma of 1.9 mV and the mirror ratio of branch A a sigma of
+0.09 %.
 
 5.2 What the model leaves out
 -----------------------------
@@ -231,7 +259,10 @@ factors are fitted at the corner temperature alone, so a temperature sweep
 keeps them fixed. Leakage of the open swap switches inside the loop
 (about 2 nA into the foot anode at ff, 105 °C) and the filter's charge
 injection are not modelled. The chopped split at the nominal die is zero,
-so only sampled dies test the chop path of the model.
+so only sampled dies test the chop path of the model. The per-sample
+``vref_error_mv`` of ``make model-mc`` compares two different draws,
+because the block decks and the transistor deck hold their devices in a
+different order, so it is no test of the model.
 
 6 Planted fault
 ===============
