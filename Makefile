@@ -8,7 +8,8 @@ CONFIG  := signoff/cabvor.toml
 PHASE   := build/phase/cabvor_phase.spice
 
 .PHONY: all logic logic-bench reset-test flow layout layout-picture sim mc split trim blocks crossings \
-        startup-cases startup-ramp-1ms startup-reset-late startup-clock-late noise datasheet test signoff clean
+        startup-cases startup-ramp-1ms startup-reset-late startup-clock-late noise datasheet model model-mc model-trim \
+        test signoff clean
 
 all: logic test
 
@@ -115,6 +116,28 @@ noise: logic layout
 # make datasheet RUN="CI run of commit ..." MC="make mc at commit ..." NOISE="make noise at commit ..."
 datasheet:
 	$(PYTHON) scripts/datasheet.py --run "$(RUN)" --mc "$(MC)" --noise "$(NOISE)"
+
+# ----------------------------------------------------------------------------
+# Real-number model
+# ----------------------------------------------------------------------------
+# The model bench fits the model from block simulations, runs it in
+# Verilator and compares it with the transistors at the same corner.
+MODEL_TT := build/signoff/model_tt
+MODEL_MC := build/signoff/model_mc
+
+model: logic layout
+	$(SIGNOFF) sim $(CONFIG) model --corner tt -j 1 --out $(MODEL_TT)
+
+# Fits of ten sampled dies, for the spread of the drawn parameters
+model-mc: logic layout
+	$(SIGNOFF) sim $(CONFIG) model --corner tt --samples 10 -j 2 --out $(MODEL_MC)
+
+# Best trim code of 1000 dies drawn from that spread, in the model
+model-trim: model model-mc
+	mkdir -p build/model_trim
+	$(PYTHON) scripts/model_records.py --nominal $(MODEL_TT)/spec/model/tt/model.params \
+	    --samples $(MODEL_MC)/spec/model --draws 1000 --seed 1 --out build/model_trim \
+	    | tee build/model_trim/record.txt
 
 signoff: logic layout
 	$(SIGNOFF) run $(CONFIG)
