@@ -77,9 +77,10 @@ benches see is the logic's own, and the gap at the swap-switch gates
 ``benches/tb_logic.sv`` connects the netlist to the real-number model
 ``cabvor_model`` (``model/cabvor_model.sv``) at trim code 32 and runs once
 at each delay corner. The model reads
-``tests/cases/logic_model_params_typical.txt``, a set of typical values
-typed for this bench and not fitted, with chop state levels of 0.5126 V
-and 0.4976 V. ``scripts/logic_bench.py`` prints
+``tests/cases/model_params_tt_sample2.txt``, the parameters that the model
+bench fitted for sampled die 2 at tt (``make model-mc``), whose chop state
+levels differ by 25.1 mV, so a sample taken in the wrong slot moves VREF.
+``scripts/logic_bench.py`` prints
 the sum of the failures of the three runs as ``failures`` (row
 ``logic_bench``). A missing file, a compile error, an SDF or simulator error
 and a missing summary end the script with an error and no count. The checks
@@ -182,11 +183,13 @@ fault is rebuilt by ``scripts/synth_phase.py`` and must fail the row
 
 The figures below come from single-bench runs (``signoff sim
 signoff/cabvor.toml logic`` and ``reset``) on the synthesised netlist in
-Icarus with the delays of section 2. The model was not yet in the project,
-so the logic bench ran on a copy of the project with a stand-in for
-``model/cabvor_model.sv`` that follows the same ports. The stand-in drives
-no input of the logic, so the gaps and the slot checks do not depend on it.
-The table gives the results.
+Icarus with the delays of section 2. The first logic-bench runs used a
+stand-in for ``model/cabvor_model.sv`` with the same ports. Once the model
+was in the project, ``scripts/logic_bench.py`` was run again with it and the
+fitted parameters above, on the project and on a copy with the planted
+fault, and gave the same failure counts (0 and 987 over the three corners).
+The model drives no input of the logic, so the gaps and the slot checks do
+not depend on it. The table gives the results.
 
 .. list-table::
    :header-rows: 1
@@ -199,11 +202,11 @@ The table gives the results.
      - 5.79 ns to 5.86 ns
      - 3.63 ns to 3.66 ns
      - 2.48 ns to 2.51 ns
-   * - Logic bench failures (1 627 checks a corner, stand-in model)
+   * - Logic bench failures (1 627 checks a corner)
      - 0
      - 0
      - 0
-   * - Logic bench failures with the planted fault (stand-in model)
+   * - Logic bench failures with the planted fault
      - 329
      - 329
      - 329
@@ -214,5 +217,4 @@ The table gives the results.
 
 With the planted fault the bench reports S2 high in slots 2 and 3 and low
 in slots 6 and 7, S2 high outside PH2 and together with S1, and settled
-VREF 7.5 mV from VAVG at each corner. The row ``logic_bench`` stays pending
-until the model is in the project.
+VREF away from VAVG at each corner.

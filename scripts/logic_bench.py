@@ -12,7 +12,7 @@ import phase_sim  # noqa: E402
 
 BENCH = Path("benches/tb_logic.sv")
 MODEL = Path("model/cabvor_model.sv")
-PARAMS = Path("tests/cases/logic_model_params_typical.txt")
+PARAMS = Path("tests/cases/model_params_tt_sample2.txt")
 
 
 def corner_result(corner, text):
