@@ -443,7 +443,11 @@ def main(argv=None):
         "",
         "## 9 Model and phase logic",
         "",
-        "The model, phase-logic and flow rows are given below with their status from the same run.",
+        "The model, phase-logic and flow rows are given below with their status from the same run. The "
+        "model's figure compares the real-number model, fitted at each corner from block simulations of "
+        "the same netlist, with the transistors. The phase-logic figures come from Icarus runs of the "
+        "synthesised netlist with the kit's Liberty delays, and the slack from static timing of the "
+        "routed layout with its extracted parasitics.",
         "",
         rows_table(rows, values, status, [name for name in ("model_match", "logic_bench", "logic_reset",
                                                             "flow_slack", "flow_violations") if name in rows]),

@@ -54,20 +54,25 @@ The ports of the top level `cabvor` are listed below.
 
 ## 2 Results
 
+The datasheet, `doc/datasheet.md`, gives every figure with its plots. It is
+written by `make datasheet` from the sign-off run and the long targets.
+
 The extracted columns below come from `signoff run signoff/cabvor.toml` in
-the CI run of commit a7f528d (`.ci/run` on a clean clone, 31 min on
-8 cores, ending SIGNOFF OPEN). There every bench simulates the core from
-its extracted layout (capacitance only) and the other blocks from their
-schematics. The schematic column comes from `signoff sim ... --schematic`
-on the same commit (not run for the tran, start-up and trim benches, whose long runs were given to the extracted core). The corners are tt at 1.20 V and
-27 °C, slow (ss, 1.08 V, -20 °C) and fast (ff, 1.32 V, 105 °C). The table
-gives each row of the specification at every corner that it names.
+the CI run of commit fb0966a (`.ci/run` on a clean clone, ending SIGNOFF
+OPEN). There every bench simulates the core from its extracted layout
+(capacitance only) and the other blocks from their schematics. The
+schematic column comes from `signoff sim ... dc psr stab --schematic` at
+commit 6c8d595, whose decks of those benches are the same. It was not run
+for the tran, start-up and trim benches, whose long runs were given to the
+extracted core. The corners are tt at 1.20 V and 27 °C, slow (ss, 1.08 V,
+-20 °C) and fast (ff, 1.32 V, 105 °C). The table gives each row of the
+specification at every corner that it names.
 
 | Row | Limit | Extracted tt | Extracted slow | Extracted fast | Schematic tt / slow / fast | Status |
 |---|---|---|---|---|---|---|
 | Settled VREF, typical corner | 0.490 V to 0.510 V | 0.5051 V | | | not run | met |
 | Settled VREF, every corner | 0.460 V to 0.540 V | 0.5051 V | 0.5367 V | 0.4668 V | not run | met |
-| VREF sigma before trim (30 samples) | ≤ 2 mV | 1.02 mV | 1.12 mV | 0.96 mV | 1.43 / 5.02 / 0.96 mV | met |
+| VREF sigma before trim (30 samples) | ≤ 2 mV | 1.02 mV | 1.12 mV | 0.96 mV | 1.07 / 1.19 / 0.97 mV | met |
 | Temperature coefficient after trim | ≤ 80 ppm/°C | 53.2 | 56.5 | 48.8 | not run | met |
 | DC supply rejection | ≥ 45 dB | 56.2 dB | 51.6 dB | 56.1 dB | 54.6 / 49.2 / 55.6 dB | met |
 | Settled mean less averaged VREF | ±1 mV | 0.14 mV | 0.20 mV | 0.14 mV | not run | met |
@@ -75,19 +80,22 @@ gives each row of the specification at every corner that it names.
 | Supply current | ≤ 40 µA | 26.5 µA | | | not run | met |
 | Start-up time after a 20 µs ramp | ≤ 150 µs | 41.3 µs | no figure | 29.2 µs | not run | missed at slow |
 | VREF at the end of start-up | 0.460 V to 0.540 V | 0.5049 V | no figure | 0.4668 V | not run | missed at slow |
-| Phase margin, choppers static | ≥ 55° | 61.9° | 64.8° | 61.3° | 68.1° / 71.6° / no figure | met |
-| Model against transistors | ±1.5 mV | -0.08 mV | -0.19 mV | -0.60 mV | | met in single-bench runs of commit 114cab7, not yet in a CI run (cabvor model, section 4) |
-| Phase-logic bench, reset test, flow slack and violations | 0 | | | | | from the CI run to come, see section 2 of the phase logic note |
+| Phase margin, choppers static | ≥ 55° | 61.9° | 64.8° | 61.3° | 68.1° / 71.6° / 66.3° | met |
+| Model against transistors (model bench) | ±1.5 mV | -0.08 mV | -0.19 mV | -0.60 mV | | met |
+| Phase-logic bench failures (Icarus, three delay corners) | 0 | 0 | | | | met |
+| Unknown outputs after reset (Icarus) | 0 | 0 | | | | met |
+| Worst slack of the routed phase logic, slow and fast, 5 % derate | ≥ 0 ns | 0.138 ns | | | | met |
+| Routing and rule violations of the phase logic | 0 | 0 | | | | met |
 | Single-state sigma (stretch, printed only) | | 13.0 mV | | | | 12.8 times the averaged sigma |
 
-In that schematic run two of the 30 slow dies took ngspice's transient
-fallback for the operating point, which gave the 5.02 mV sigma, and the
-stab bench at fast ended on an unstable balance with VG at ground. The
-benches now carry hints for the operating point and void a run that takes
-the fallback (note 3.14 of `doc/failures.rst`). In single-bench runs after
-that change the schematic gives 1.19 mV at slow and 66.3° at fast. At the slow corner the start-up does not settle. VREF swings between about
+At the slow corner the start-up does not settle. VREF swings between about
 0.23 V and 0.50 V, so the start-up post-processing gives no figure (notes
-3.9 and 3.10 of `doc/failures.rst`).
+3.9 and 3.10 of `doc/failures.rst`). An earlier schematic run had shown a
+5.02 mV sigma at slow and no crossover at fast. There two dies took
+ngspice's transient fallback for the operating point and the stab bench
+ended on an unstable balance with VG at ground. The benches now carry
+hints for the operating point and void a run that takes the fallback
+(note 3.14).
 
 The project adds rows for the findings of its design review. Their results
 are given below, from the same CI run on the extracted core.
@@ -121,8 +129,18 @@ core, each of which must hold.
 With 300 dies of the extracted core (`make mc` at commit 328ae27) the
 sigma of averaged VREF is 1.02 mV at tt and 1.12 mV at slow, against the
 2 mV limit. The best trim codes of the nominal dies are 34 at tt, 38 at slow and 30 at
-fast. The longest bench run of the CI run took 1014 s of CPU
-(start-up on sampled die 1 at slow), as the log states.
+fast. The longest bench run of the CI run took 1006 s of CPU (start-up at
+slow), as the log states, and the run took 32 min on 8 cores.
+
+The project plants four faults, each a patch in `tests/faults/` that
+signoff applies to a copy, and every one was caught in the CI run.
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| `mirror_raw_unit_on_bias` | one R3-branch mirror unit drains into the amplifier's bias line | row `model_raw_ratio`, the mirror ratio that the model bench fits (0.5 against 0.995 to 1.005) |
+| `filter_switch_length` | the filter's tracking switches drawn 3 µm long instead of 0.3 µm | row `filter_offset` at fast |
+| `s2_in_state_1` | S2 decoded from count 0, so it rises with S1 | row `logic_bench` |
+| `foot_switch_on_x_anode` (core) | the Y foot switch drawn onto the X anode | LVS of `signoff/cabvor_core.toml` |
 
 Every missed row and every part not built yet stands in `signoff/pending`
 with its reason. The design failures met so far are in `doc/failures.rst`,
@@ -202,6 +220,8 @@ The other targets are listed below.
 | `make logic-bench` | the self-checking phase-logic bench around the model, in Icarus at three delay corners |
 | `make reset-test` | the Icarus reset test of the phase logic, which fails on any unknown output |
 | `make mc` | 300 mismatch samples of averaged VREF at typical and slow |
+| `make model` | the model bench at typical: block fits, the Verilator model and its error against the transistors |
+| `make model-mc`, `make model-trim` | fits of ten sampled dies, and the best trim code of 1000 dies drawn from their spread in the model |
 | `make trim` | the 64-code search over five temperatures by the box method |
 | `make blocks` | switch, filter and open-loop start-up benches of the design review |
 | `make layout` | draws the reference core into `build/layout/` and measures LU.b and the wide-metal spacing |
@@ -224,14 +244,10 @@ core layout, runs `make test`, then `signoff run` on each configuration in
 | `cells/` | one SPICE subcircuit a block, and the levels `cabvor_analog` and `cabvor` |
 | `layout/` | Magic script that draws the reference core |
 | `rtl/` | phase generator |
+| `model/` | real-number SystemVerilog model of the reference and its testbench |
 | `flow/` | settings, constraints and hook scripts of the stock flow of the phase logic |
-| `benches/` | ngspice decks of the sign-off and block benches |
-| `scripts/` | synthesis, trim search and post-processing, measurement code |
-| `tests/` | pytest tests of the measurement code, phase-logic slot test, cases in `tests/cases/` |
+| `benches/` | ngspice decks of the sign-off and block benches, Icarus testbenches of the phase logic, configurations of the runs outside CI |
+| `scripts/` | synthesis, flow, trim search, model fit, post-processing, measurement code and the datasheet writer |
+| `tests/` | pytest tests, phase-logic slot test, cases in `tests/cases/`, planted faults in `tests/faults/` |
 | `signoff/` | sign-off configuration, the copied limits and the pending list |
-| `doc/` | design review, design failures and the phase logic flow |
-| `benches/` | ngspice decks of the sign-off and block benches, Icarus testbenches of the phase logic |
-| `scripts/` | synthesis, trim search and post-processing, measurement code |
-| `tests/` | pytest tests of the measurement code, phase-logic slot test, cases in `tests/cases/` |
-| `signoff/` | sign-off configuration, the copied limits and the pending list |
-| `doc/` | design review, design failures, block bench results and phase-logic verification |
+| `doc/` | datasheet and its plots, design review, design failures, block bench results, model, phase-logic verification and flow |
