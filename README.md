@@ -194,7 +194,7 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands
 in `signoff/pending`, which CI prints at the end of its log.
 
 Besides `signoff`, the build uses ngspice with the kit's OSDI models, Yosys
-with its built-in `read_slang`, Icarus Verilog, OpenSTA (`sta`, for the cell
+with its built-in `read_slang`, Icarus Verilog, Verilator (for the model), OpenSTA (`sta`, for the cell
 delays of the phase-logic benches), GNU make and Python 3 with pytest and
 matplotlib. The core layout needs Magic and KLayout, whose Python module is taken
 from the interpreter named by `$PYTHON_EXE`. The flow of the phase logic needs
