@@ -551,5 +551,46 @@ the state 1 level more than 1 % from the average, and VREF comes within
 1 % 6.4 µs after the release, once the filter averages the two states. The
 stops with a late clock are the clock-edge stops of note 3.10, met here on
 the first edges after the core has settled, and they stand in the pending
-list. The 1 ms ramp now runs on the nominal die with longer time-outs
-(``benches/long.toml``).
+list. The 1 ms ramp was run again on the nominal die with longer
+time-outs (``benches/long.toml``, commit d918878) and stopped at 645.6 µs,
+on the ramp, with "timestep too small" at the same clock buffer.
+
+3.16 Clock-edge stops of the late-clock and slow-ramp cases
+-----------------------------------------------------------
+
+Every stop of note 3.15 is at a rising edge of the bench's clock, inside
+the kit buffer that feeds CLK (node ``xbclk.net1``), with the time step
+driven down to 1.25e-20 s. Three changes were tried on the late-clock case
+at tt (nominal die and both sampled dies, single-bench runs of commit
+d918878), each a setting of the bench alone.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Nominal die
+     - Sampled die 1
+     - Sampled die 2
+   * - ``abstol`` 1e-13
+     - settled 1.6 µs after the ramp, 0.5051 V
+     - stopped at 134.4 µs
+     - no figure, the run was stopped with the others
+   * - ``rshunt`` 1e12
+     - settled 1.6 µs after the ramp, 0.5051 V
+     - no figure, the run was stopped with the others
+     - stopped at 135.6 µs
+   * - clock source edges of 1 ns instead of 0.2 ns
+     - no figure, the run was stopped with the others
+     - no figure, the run was stopped with the others
+     - stopped at 100.6 µs
+
+The 1 ns edges were also run on the start-up bench of CI at slow, where
+sampled die 1, which runs to its end with 0.2 ns edges, stopped at 10.8 µs
+at the reset buffer. In standalone runs of the nominal late-clock deck cut
+at 90 µs, trapezoidal integration and a 5 ns maximum step both ran past the
+84.4 µs stop. The first changes the integration of every start-up run, and
+the second doubles its CPU time, so neither was taken into CI without a
+full run at every corner. Each change moves the stop to another die, so the
+cause lies in the solver at the kit buffer's edges and not in the circuit,
+whose other dies settle. The late-clock and 1 ms cases stay in the pending
+list with these figures.
