@@ -574,10 +574,10 @@ d918878), each a setting of the bench alone.
    * - ``abstol`` 1e-13
      - settled 1.6 µs after the ramp, 0.5051 V
      - stopped at 134.4 µs
-     - no figure, the run was stopped with the others
+     - settled at the ramp's end, 0.5055 V
    * - ``rshunt`` 1e12
      - settled 1.6 µs after the ramp, 0.5051 V
-     - no figure, the run was stopped with the others
+     - settled 66.4 µs after the ramp, 0.5052 V
      - stopped at 135.6 µs
    * - clock source edges of 1 ns instead of 0.2 ns
      - no figure, the run was stopped with the others
