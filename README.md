@@ -58,8 +58,8 @@ The datasheet, `doc/datasheet.md`, gives every figure with its plots. It is
 written by `make datasheet` from the sign-off run and the long targets.
 
 The extracted columns below come from `signoff run signoff/cabvor.toml` in
-the CI run of commit fb0966a (`.ci/run` on a clean clone, ending SIGNOFF
-OPEN). There every bench simulates the core from its extracted layout
+the CI run of commit 2111d00 (`.ci/run` on a clean clone, 32 min on
+8 cores, ending SIGNOFF OPEN). There every bench simulates the core from its extracted layout
 (capacitance only) and the other blocks from their schematics. The
 schematic column comes from `signoff sim ... dc psr stab --schematic` at
 commit 6c8d595, whose decks of those benches are the same. It was not run
@@ -129,8 +129,10 @@ core, each of which must hold.
 With 300 dies of the extracted core (`make mc` at commit 328ae27) the
 sigma of averaged VREF is 1.02 mV at tt and 1.12 mV at slow, against the
 2 mV limit. The best trim codes of the nominal dies are 34 at tt, 38 at slow and 30 at
-fast. The longest bench run of the CI run took 1006 s of CPU (start-up at
-slow), as the log states, and the run took 32 min on 8 cores.
+fast. The longest bench run of the CI run took 1023 s of CPU (start-up at
+slow), as the log states. The run took 32 min, over the 30 min aim,
+because its ten whole-reference runs of 820 s to 1023 s of CPU need two
+rounds on eight cores.
 
 The project plants four faults, each a patch in `tests/faults/` that
 signoff applies to a copy, and every one was caught in the CI run.

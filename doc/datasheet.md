@@ -6,7 +6,7 @@ cabvor is a 0.5 V chopper-stabilised DTMOST voltage reference on IHP SG13G2 for 
 1.32 V rail and -20 °C to 105 °C. Its error amplifier is chopped and its two DTMOSTs swap
 branches in step, and a two-path sample-and-share filter passes the average of the two chop
 states to VREF, so the untrimmed spread is set by the unchopped mirror and resistor ratios.
-Unless a section says otherwise, every figure below comes from the CI run of commit fb0966a, in which every bench simulates the core from its extracted layout (capacitance only) and the other blocks from their schematics.
+Unless a section says otherwise, every figure below comes from the CI run of commit 2111d00, in which every bench simulates the core from its extracted layout (capacitance only) and the other blocks from their schematics.
 
 ## 1 Pins
 
@@ -153,7 +153,7 @@ cabvor:spec:startup_time            no figure at slow: the start-up relaxes betw
 cabvor:spec:startup_final           no figure at slow, for the relaxation of startup_time; 0.5049 V at tt and 0.4668 V at fast
 cabvor:spec:startup_time_sampled    no figure on either sampled die at slow: die 1 relaxes as the nominal one does (residue 253 mV), die 2 stops at 11.8 us with "timestep too small" (doc/failures.rst notes 3.9 and 3.10)
 cabvor:spec:startup_final_sampled   no figure on either sampled die at slow, for the reasons of startup_time_sampled
-crossings                           averaged VREF 546.1 mV at ss, -20 C, 1.08 V with bcs passives and 452.7 mV at ff, 105 C, 1.32 V with wcs passives, outside 0.460 V to 0.540 V, because the level follows V_D1 and the sheet resistance sets the branch currents (doc/failures.rst note 3.11)
-startup_cases                       make startup-cases at tt: with the clock started at 80 us the nominal die and sampled die 2 stop with "timestep too small" at the bench clock buffer (doc/failures.rst note 3.15); the 1 ms ramp passed the 30 minute time-out and is run again on the nominal die with longer time-outs
-ci_time                             .ci/run took 31 min on 8 cores on a clean clone at commit a7f528d, above the 30 min aim; the start-up run on the second sampled die at slow starts in the second round and ends last (1014 s of CPU)
+crossings                           averaged VREF 546.1 mV at ss, -20 C, 1.08 V with bcs passives and 452.7 mV at ff, 105 C, 1.32 V with wcs passives, outside 0.460 V to 0.540 V; the untrimmed level follows V_D1 over process and sheet resistance, which only the level trim removes (doc/failures.rst note 3.11); no design change tried
+startup_cases                       make startup-cases at tt: the late-reset case settles on all three dies; with the clock started at 80 us the nominal die and sampled die 2 stop with "timestep too small" at the bench clock buffer, and the 1 ms ramp stops at 645.6 us the same way; three recorded attempts (abstol, rshunt, slower clock edges) each move the stop to another die (doc/failures.rst notes 3.15 and 3.16)
+ci_time                             .ci/run took 32 min on 8 cores on a clean clone at commit 2111d00, above the 30 min aim: ten whole-reference runs (tran and startup, 820 s to 1023 s of CPU each) need two rounds on eight cores, so they alone take about 30 min; the 70 us start-up run that would shorten them left tt unsettled (doc/failures.rst note 3.13)
 ```
