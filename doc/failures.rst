@@ -558,9 +558,10 @@ on the ramp, with "timestep too small" at the same clock buffer.
 3.16 Clock-edge stops of the late-clock and slow-ramp cases
 -----------------------------------------------------------
 
-Every stop of note 3.15 is at a rising edge of the bench's clock, inside
-the kit buffer that feeds CLK (node ``xbclk.net1``), with the time step
-driven down to 1.25e-20 s. Three changes were tried on the late-clock case
+Every stop of note 3.15 is at a rising edge of the bench's clock, with the
+time step driven down to 1.25e-20 s. ngspice names ``xbclk.net1``, which is
+the first node of the netlist and is named whatever fails (note 3.10), so
+the failing node is not known. Three changes were tried on the late-clock case
 at tt (nominal die and both sampled dies, single-bench runs of commit
 d918878), each a setting of the bench alone.
 
@@ -588,9 +589,9 @@ The 1 ns edges were also run on the start-up bench of CI at slow, where
 sampled die 1, which runs to its end with 0.2 ns edges, stopped at 10.8 µs
 at the reset buffer. In standalone runs of the nominal late-clock deck cut
 at 90 µs, trapezoidal integration and a 5 ns maximum step both ran past the
-84.4 µs stop. The first changes the integration of every start-up run, and
-the second doubles its CPU time, so neither was taken into CI without a
-full run at every corner. Each change moves the stop to another die, so the
-cause lies in the solver at the kit buffer's edges and not in the circuit,
-whose other dies settle. The late-clock and 1 ms cases stay in the pending
-list with these figures.
+84.4 µs stop. Note 3.10 found that both only move the stop at slow, the
+first changes the integration of every start-up run and the second doubles
+its CPU time, so neither was taken into CI. Each change moves the stop to
+another die, which points at the solver at the clock edges rather than at
+the circuit, since the dies that run to their end settle. The late-clock and
+1 ms cases stay in the pending list with these figures.
