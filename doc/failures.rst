@@ -384,6 +384,32 @@ dynamic. Three attempts are recorded, each a single-bench run of
 
 The taps and the weaker sink were taken out again. The start-up rows at the
 slow corner stay in the pending list with the residue as their best figure.
+
+A fourth attempt tested the lag itself. Node A sits on R2A and node B on
+R2B, eight times larger, so node B's time constant is many times node A's.
+A cap_cmim on node A in ``cabvor_analog`` was meant to bring the two
+closer (single-bench runs of ``startup`` at slow, nominal die and two
+sampled dies, commit 2111d00 with the capacitor added in a copy).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Capacitor on node A
+     - Result at slow
+   * - none
+     - residue 244 mV, period means 0.23 V to 0.50 V
+   * - 1.5 pF
+     - residue 172 mV on the nominal die and 67 mV on sampled die 1,
+       sampled die 2 stopped with "timestep too small"
+   * - 3 pF
+     - residue 13.7 mV on the nominal die, whose period means still swing
+       between 0.43 V and 0.46 V, far below the final 0.537 V. Both
+       sampled dies stopped at 18.1 µs with "timestep too small"
+
+The swing shrinks as node A slows, which supports the lag as the cause, but
+no value tried settles, and the capacitor was not kept. A larger capacitor
+with its effect on the loop margin and the chopped settling is the next
+step.
 The extracted core adds about 2.8 pF of wiring, part of it on the trim nodes
 of R1 (about 100 fF each on t0 to t2), which slows node B, and a core drawn
 with shorter B-side wiring or a loop that limits VG's slew after the
