@@ -400,11 +400,12 @@ sampled dies, commit 2111d00 with the capacitor added in a copy).
      - residue 244 mV, period means 0.23 V to 0.50 V
    * - 1.5 pF
      - residue 172 mV on the nominal die and 67 mV on sampled die 1,
-       sampled die 2 stopped with "timestep too small"
+       sampled die 2 stopped at 10.7 µs with "timestep too small"
    * - 3 pF
      - residue 13.7 mV on the nominal die, whose period means still swing
-       between 0.43 V and 0.46 V, far below the final 0.537 V. Both
-       sampled dies stopped at 18.1 µs with "timestep too small"
+       between 0.43 V and 0.46 V, far below the final 0.537 V, and 37.9 mV
+       on sampled die 2. Sampled die 1 stopped at 18.1 µs with "timestep
+       too small"
 
 The swing shrinks as node A slows, which supports the lag as the cause, but
 no value tried settles, and the capacitor was not kept. A larger capacitor
