@@ -622,3 +622,46 @@ its CPU time, so neither was taken into CI. Each change moves the stop to
 another die, which points at the solver at the clock edges rather than at
 the circuit, since the dies that run to their end settle. The late-clock and
 1 ms cases stay in the pending list with these figures.
+
+3.17 Start-up at slow mended by a capacitor on node A
+-----------------------------------------------------
+
+The fourth attempt of note 3.9 pointed at the lag of node B behind node A.
+With 6 pF of cap_cmim on node A (``XCA`` in ``cabvor_analog``, 63 µm by
+63 µm) the start-up at ss, -20 °C, 1.08 V no longer cycles. VREF rises
+without overshoot and settles (single-bench runs at the commit that adds
+the capacitor, extracted core, run 100 µs after the ramp).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Start-up time after the ramp
+     - Final VREF
+   * - slow, nominal die
+     - 47.0 µs
+     - 0.5367 V
+   * - slow, sampled die 1
+     - 51.3 µs
+     - 0.5374 V
+   * - slow, sampled die 2
+     - 49.0 µs
+     - 0.5369 V
+   * - fast, nominal die
+     - 33.8 µs
+     - 0.4668 V
+   * - tt, nominal die
+     - stopped at 20.625 µs, the first clock edge after the ramp, with
+       "timestep too small"
+     -
+
+The tail of the slow start-up shrinks by about 0.6 a period, so a run that
+ends 80 µs after the ramp left a residue of 0.8 mV, above the tenth of the
+1 % band that ``startup_post`` allows, and the run now ends 100 µs after
+the ramp. The capacitor slows node A to about 0.5 µs, and the positive
+path through node A loses gain above that, so the phase margin rose to
+68.3°, 72.5° and 65.9° at tt, slow and fast (single-bench ``stab``). The
+chopped run at each corner kept its rows (mean 0.14 mV, 0.26 mV and
+0.14 mV, ripple 51.5 µV to 56.3 µV). The stop at tt is the clock-edge stop
+of notes 3.10 and 3.16, which moved to tt with the changed circuit, and it
+stands in the pending list.
