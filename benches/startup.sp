@@ -1,6 +1,6 @@
 cabvor startup: supply ramp from zero with the clock running
 * ============================================================================
-* startup.sp   supply ramp from zero, then 100 us of chopping
+* startup.sp   supply ramp from zero, then 80 us of chopping
 * ============================================================================
 
 .include cells/cabvor_analog.spice
@@ -12,7 +12,7 @@ cabvor startup: supply ramp from zero with the clock running
 .param trst  = 0
 .param tclk  = 0
 .param code  = 32
-.csparam tstop = {max(tramp, max(trst, tclk)) + 100u}
+.csparam tstop = {max(tramp, max(trst, tclk)) + 80u}
 .param b0 = {floor(code/1)  - 2*floor(code/2)}
 .param b1 = {floor(code/2)  - 2*floor(code/4)}
 .param b2 = {floor(code/4)  - 2*floor(code/8)}

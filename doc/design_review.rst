@@ -248,11 +248,10 @@ of each attempt.
      - high
      - Sampled start-up rows at slow, and ``make startup-cases`` for the
        1 ms ramp, RST_N released at 80 µs and the clock started at 80 µs,
-       run at tt (failures note 3.15). The start-up at slow relaxed
-       until 6 pF on node A balanced the node time constants (failures
-       notes 3.9 and 3.17). The start-up run at tt and two late-clock runs
-       stop at a clock edge with "timestep too small", so these stand in
-       the pending list.
+       run at tt (failures note 3.15). The start-up at slow relaxes
+       instead of settling (failures note 3.9), and two late-clock runs
+       stop at the bench's clock buffer, so these stand in the pending
+       list.
      - rows ``startup_time_sampled`` and ``startup_final_sampled``
    * - F-9
      - Twelve long runs of 12 to 16 minutes each would take two rounds on

@@ -408,7 +408,8 @@ sampled dies, commit 2111d00 with the capacitor added in a copy).
        too small"
 
 The swing shrinks as node A slows, which supports the lag as the cause.
-With 6 pF the start-up settles, and note 3.17 gives the result.
+With 6 pF the start-up settles, but the change was taken out again (note
+3.17).
 The extracted core adds about 2.8 pF of wiring, part of it on the trim nodes
 of R1 (about 100 fF each on t0 to t2), which slows node B, and a core drawn
 with shorter B-side wiring or a loop that limits VG's slew after the
@@ -621,14 +622,14 @@ another die, which points at the solver at the clock edges rather than at
 the circuit, since the dies that run to their end settle. The late-clock and
 1 ms cases stay in the pending list with these figures.
 
-3.17 Start-up at slow mended by a capacitor on node A
------------------------------------------------------
+3.17 Start-up at slow settled by 6 pF on node A, not kept
+---------------------------------------------------------
 
-The fourth attempt of note 3.9 pointed at the lag of node B behind node A.
-With 6 pF of cap_cmim on node A (``XCA`` in ``cabvor_analog``, 63 µm by
-63 µm) the start-up at ss, -20 °C, 1.08 V no longer cycles. VREF rises
-without overshoot and settles (single-bench runs at the commit that adds
-the capacitor, extracted core, run 100 µs after the ramp).
+With 6 pF of cap_cmim on node A (63 µm by 63 µm in ``cabvor_analog``, and
+in the stab and core decks that place the blocks themselves) the start-up
+at ss, -20 °C, 1.08 V no longer cycles. VREF rises without overshoot and
+settles, in single-bench runs at commit cea00d5 with the run ending 100 µs
+after the ramp (extracted core).
 
 .. list-table::
    :header-rows: 1
@@ -653,13 +654,16 @@ the capacitor, extracted core, run 100 µs after the ramp).
        "timestep too small"
      -
 
-The tail of the slow start-up shrinks by about 0.6 a period, so a run that
-ends 80 µs after the ramp left a residue of 0.8 mV, above the tenth of the
-1 % band that ``startup_post`` allows, and the run now ends 100 µs after
-the ramp. The capacitor slows node A to about 0.5 µs, and the positive
-path through node A loses gain above that, so the phase margin rose to
-68.3°, 72.5° and 65.9° at tt, slow and fast (single-bench ``stab``). The
-chopped run at each corner kept its rows (mean 0.14 mV, 0.26 mV and
-0.14 mV, ripple 51.5 µV to 56.3 µV). The stop at tt is the clock-edge stop
-of notes 3.10 and 3.16, which moved to tt with the changed circuit, and it
-stands in the pending list.
+The tail shrinks by about 0.6 a period, so a run ending 80 µs after the
+ramp leaves a residue of 0.8 mV, above the tenth of the 1 % band that
+``startup_post`` allows. The capacitor also raised the phase margin to
+68.3°, 72.5° and 65.9° at tt, slow and fast (single-bench ``stab``), and
+the chopped runs kept their rows (mean 0.14 mV, 0.26 mV and 0.14 mV). The
+clean-clone CI run of commit cea00d5 failed, though. Besides the start-up
+stop at tt, the trim search on sampled die 4 at tt took ngspice's transient
+fallback for one operating point, which the trim bench rejects (note 3.14),
+so two locked rows had no figure. There was no time left to mend the
+operating point and run CI again, so the capacitor and the longer start-up
+run were taken out, and the start-up rows at slow stay in the pending list.
+Keeping the capacitor needs hints that carry the trim search's operating
+points with it, and a way past the clock-edge stop at tt.

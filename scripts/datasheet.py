@@ -196,12 +196,12 @@ def plot_loop(run, plots):
 
 def plot_startup(run, plots):
     figure, axes = plt.subplots(figsize=PLOT_SIZE)
-    for corner in ("slow", "fast"):
+    for corner in ("tt", "fast"):
         plot = rawfile.last_plot(need(run / "spec" / "startup" / corner / "startup.raw"))
         time = [1e6 * t for t in plot["time"]]
         axes.plot(time, plot["v(vref)"], label=f"VREF, {corner}")
-        if corner == "slow":
-            axes.plot(time, plot["v(vdd)"], color="grey", linewidth=0.8, label="VDD, slow")
+        if corner == "tt":
+            axes.plot(time, plot["v(vdd)"], color="grey", linewidth=0.8, label="VDD, tt")
     axes.set_xlabel("time (µs)")
     axes.set_ylabel("voltage (V)")
     axes.grid(True, alpha=0.3)
@@ -405,8 +405,8 @@ def main(argv=None):
         "",
         "## 7 Start-up and chopped output",
         "",
-        "The start-up after a 20 µs supply ramp is plotted below at slow and fast. The run at tt stops at "
-        "the first clock edge after the ramp, as the open items record.",
+        "The start-up after a 20 µs supply ramp is plotted below at tt and fast. At slow it does not settle, "
+        "as the open items record.",
         "",
         f"![Start-up]({pictures}/startup.png)",
         "",
