@@ -90,7 +90,10 @@ specification at every corner that it names.
 
 At the slow corner the start-up does not settle. VREF swings between about
 0.23 V and 0.50 V, so the start-up post-processing gives no figure (notes
-3.9 and 3.10 of `doc/failures.rst`). An earlier schematic run had shown a
+3.9 and 3.10 of `doc/failures.rst`). A 6 pF capacitor on node A settled it
+in 47.0 µs in single-bench runs, but the CI run with it failed a trim
+operating point and stopped the start-up at tt, so it was taken out again
+(note 3.17). An earlier schematic run had shown a
 5.02 mV sigma at slow and no crossover at fast. There two dies took
 ngspice's transient fallback for the operating point and the stab bench
 ended on an unstable balance with VG at ground. The benches now carry

@@ -149,7 +149,7 @@ The core is drawn in Magic. Its averaged VRAW in its loop, from the extracted la
 Every row above that is not met, and every part not built yet, stands in the pending list, given below as it was when the datasheet was written.
 
 ```
-cabvor:spec:startup_time            no figure at slow: the start-up relaxes between about 0.23 V and 0.50 V instead of settling (residue 244 mV at the end of the run on the extracted core); three recorded attempts (weaker sink, OTA inputs from taps of R2A and R2B, solver settings) in doc/failures.rst note 3.9; met at tt (41.3 us) and fast (29.2 us)
+cabvor:spec:startup_time            no figure at slow: the start-up relaxes between about 0.23 V and 0.50 V instead of settling (residue 244 mV at the end of the run on the extracted core); five recorded attempts in doc/failures.rst notes 3.9 and 3.17 (weaker sink, OTA inputs from taps, solver settings, 1.5 pF and 3 pF on node A, and 6 pF on node A, which settles at slow in 47.0 us but in CI stopped the tt start-up at a clock edge and failed a trim operating point, so it was taken out); met at tt (41.3 us) and fast (29.2 us)
 cabvor:spec:startup_final           no figure at slow, for the relaxation of startup_time; 0.5049 V at tt and 0.4668 V at fast
 cabvor:spec:startup_time_sampled    no figure on either sampled die at slow: die 1 relaxes as the nominal one does (residue 253 mV), die 2 stops at 11.8 us with "timestep too small" (doc/failures.rst notes 3.9 and 3.10)
 cabvor:spec:startup_final_sampled   no figure on either sampled die at slow, for the reasons of startup_time_sampled
