@@ -250,25 +250,8 @@ REFERENCE = """cabvor model fit: transistor reference, two static chop states
 .include {root}/cells/cabvor_analog.spice
 
 .param state = 1
-VDD   VDD   0  {{vdd}}
-VDDL  VDDL  0  {{vdd}}
-VSS   VSS   0  0
-VSTATE STATE 0 {{state*vdd}}
-XBPH1  PH1  STATE VDDL VSS sg13g2_buf_1
-XBPH2  PH2  STATE VDDL VSS sg13g2_inv_1
-VSON   SON  0 {{vdd}}
-XBS1   S1   SON VDDL VSS sg13g2_buf_1
-XBS2   S2   SON VDDL VSS sg13g2_buf_1
-XBSH   SH   SON VDDL VSS sg13g2_buf_1
-{trim}
-XDUT  VDD VSS PH1 PH2 S1 S2 SH TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 VRAW VREF cabvor_analog
-CLOAD VREF 0 2p
-ITAIL 0     VTAIL 1u
-XLOAD VSS   VREF VTAIL VTAIL sg13_lv_pmos w=4u l=1u
-
-* KLU and the hints of the dc bench, for the same operating point
-.options reltol=1e-4 method=gear klu itl1=2000
-.nodeset v(xdut.vg)={{vdd-0.6}} v(xdut.vb)=0.33 v(xdut.va)=0.33 v(vraw)=0.5 v(vref)=0.5
+.param code  = {code}
+.include {root}/benches/static.spice
 
 .control
 set num_threads=1
@@ -286,11 +269,7 @@ rusage all
 
 
 def reference_deck(env, code):
-    trim = []
-    for k in range(6):
-        trim += [f"VC{k} C{k} 0 {((code >> k) & 1) * env['vdd']}",
-                 f"XBT{k} TRIM{k} C{k} VDDL VSS sg13g2_buf_1"]
-    return REFERENCE.format(trim="\n".join(trim), root=ROOT, **env)
+    return REFERENCE.format(code=code, root=ROOT, **env)
 
 
 # ----------------------------------------------------------------------------

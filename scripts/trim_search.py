@@ -23,42 +23,12 @@ DECK = """cabvor trim search
 .include {root}/cells/cabvor_analog.spice
 
 .param vdd   = {vdd}
-VDD   VDD   0  {{vdd}}
-VDDL  VDDL  0  {{vdd}}
-VSS   VSS   0  0
-VSTATE STATE 0 {{vdd}}
-XBPH1  PH1  STATE VDDL VSS sg13g2_buf_1
-XBPH2  PH2  STATE VDDL VSS sg13g2_inv_1
-VSON   SON  0 {{vdd}}
-XBS1   S1   SON VDDL VSS sg13g2_buf_1
-XBS2   S2   SON VDDL VSS sg13g2_buf_1
-XBSH   SH   SON VDDL VSS sg13g2_buf_1
-VC0 C0 0 0
-VC1 C1 0 0
-VC2 C2 0 0
-VC3 C3 0 0
-VC4 C4 0 0
-VC5 C5 0 0
-XBT0 TRIM0 C0 VDDL VSS sg13g2_buf_1
-XBT1 TRIM1 C1 VDDL VSS sg13g2_buf_1
-XBT2 TRIM2 C2 VDDL VSS sg13g2_buf_1
-XBT3 TRIM3 C3 VDDL VSS sg13g2_buf_1
-XBT4 TRIM4 C4 VDDL VSS sg13g2_buf_1
-XBT5 TRIM5 C5 VDDL VSS sg13g2_buf_1
-
-XDUT  VDD VSS PH1 PH2 S1 S2 SH TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 VRAW VREF cabvor_analog
-CLOAD VREF 0 2p
-ITAIL 0     VTAIL 1u
-XLOAD VSS   VREF VTAIL VTAIL sg13_lv_pmos w=4u l=1u
-
-* KLU, because SPARSE stalls in gmin stepping on the extracted core's
-* resistor chains at the slow corner.
-.options reltol=1e-4 method=gear klu itl1=2000
+.param state = 1
+.param code  = 0
+.include {root}/benches/static.spice
 
 * The code and state sources are altered in place, with no reset, so the
 * circuit is parsed once and keeps one mismatch draw.
-.nodeset v(xdut.vg)={{vdd-0.5}} v(xdut.vb)=0.32 v(xdut.va)=0.32 v(vraw)=0.5 v(vref)=0.5
-
 .control
 set num_threads=1
 option noinit
