@@ -1,6 +1,6 @@
 cabvor startup: supply ramp from zero with the clock running
 * ============================================================================
-* startup.sp   supply ramp from zero, then 80 us of chopping
+* startup.sp   supply ramp from zero, then 100 us of chopping
 * ============================================================================
 
 .include cells/cabvor_analog.spice
@@ -12,7 +12,7 @@ cabvor startup: supply ramp from zero with the clock running
 .param trst  = 0
 .param tclk  = 0
 .param code  = 32
-.csparam tstop = {max(tramp, max(trst, tclk)) + 80u}
+.csparam tstop = {max(tramp, max(trst, tclk)) + 100u}
 .param b0 = {floor(code/1)  - 2*floor(code/2)}
 .param b1 = {floor(code/2)  - 2*floor(code/4)}
 .param b2 = {floor(code/4)  - 2*floor(code/8)}
@@ -62,8 +62,12 @@ ITAIL 0     VTAIL 1u
 XLOAD VSS   VREF VTAIL VTAIL sg13_lv_pmos w=4u l=1u
 
 * KLU, because SPARSE stalls in gmin stepping on the extracted core's
-* resistor chains at the slow corner.
-.options reltol=1e-4 method=gear klu
+* resistor chains at the slow corner. Without abstol=1e-13 the tt run
+* stopped at the first clock edge after the ramp with "timestep too small",
+* and without rshunt=1e12 a sampled die at slow stopped at 10.8 us inside
+* the ramp. The shunt loads every node with 1 Tohm, which moved the final
+* VREF of that die by 0.11 mV against a run with reltol=5e-5 and no shunt.
+.options reltol=1e-4 method=gear klu abstol=1e-13 rshunt=1e12
 
 .control
 set num_threads=1
