@@ -200,8 +200,10 @@ of each attempt.
      - high
      - The start-up run begins from zero on every node (uic) with a 10 ns
        maximum step, the chopped run keeps its 15 ns step, and KLU solves
-       every bench. Neither loads a node nor widens a tolerance, so the
-       cost is run time.
+       every bench. The start-up deck adds ``abstol=1e-13`` and a 1 TΩ shunt
+       on every node, which moved the final VREF of a sampled die by
+       0.11 mV (failures note 3.18). The chopped run loads no node and
+       widens no tolerance.
      - every ``tran`` and ``startup`` row, nominal and sampled
    * - F-3
      - At ff, 105 °C averaged VREF fell 3.09 mV over the supply range, set
@@ -248,17 +250,19 @@ of each attempt.
      - high
      - Sampled start-up rows at slow, and ``make startup-cases`` for the
        1 ms ramp, RST_N released at 80 µs and the clock started at 80 µs,
-       run at tt (failures note 3.15). The start-up at slow relaxes
-       instead of settling (failures note 3.9), and two late-clock runs
-       stop at the bench's clock buffer, so these stand in the pending
-       list.
+       run at tt (failures note 3.15). The start-up at slow relaxed
+       instead of settling until 6 pF were placed on node A (failures
+       notes 3.9, 3.17 and 3.18). Two late-clock runs stop at the bench's
+       clock buffer, so the cases stand in the pending list.
      - rows ``startup_time_sampled`` and ``startup_final_sampled``
    * - F-9
      - Twelve long runs of 12 to 16 minutes each would take two rounds on
        eight cores before anything else.
      - medium
      - The chopped run is 100 µs with a 12-period lead-in and the start-up
-       run ends 80 µs after the ramp. The long cases are make targets.
+       run ends 100 µs after the ramp. CI gives ``signoff run`` four times as
+       many jobs as cores, so the ten runs share the cores in one round.
+       The long cases are make targets.
      - the CPU time of each bench, logged by ``signoff run``
    * - F-10
      - Extraction redraws every die, since mismatch draws follow the

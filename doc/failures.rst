@@ -408,8 +408,8 @@ sampled dies, commit 2111d00 with the capacitor added in a copy).
        too small"
 
 The swing shrinks as node A slows, which supports the lag as the cause.
-With 6 pF the start-up settles, but the change was taken out again (note
-3.17).
+With 6 pF the start-up settles. The change was taken out again (note
+3.17) and then kept (note 3.18).
 The extracted core adds about 2.8 pF of wiring, part of it on the trim nodes
 of R1 (about 100 fF each on t0 to t2), which slows node B, and a core drawn
 with shorter B-side wiring or a loop that limits VG's slew after the
@@ -667,3 +667,67 @@ operating point and run CI again, so the capacitor and the longer start-up
 run were taken out, and the start-up rows at slow stay in the pending list.
 Keeping the capacitor needs hints that carry the trim search's operating
 points with it, and a way past the clock-edge stop at tt.
+
+3.18 Start-up at slow settled, node A capacitor kept
+----------------------------------------------------
+
+The 6 pF of note 3.17 are back in ``cabvor_analog``, with the two faults
+that took them out mended.
+
+- The cap_cmim model draws its own mismatch factor, and mismatch draws
+  follow the netlist order, so the capacitor turned every sampled die into
+  another die. Trim sample 4 at tt was then a die whose operating point
+  for code 1 in chop state 2 failed gmin and source stepping from the trim
+  search's own hints (VG at VDD − 0.5 V, nodes A and B at 0.32 V), while
+  the dc bench's hints (VDD − 0.6 V and 0.33 V) found it in a copy of the
+  run. The dc, trim and model benches now share one fixture
+  (``benches/static.spice``) with the dc bench's hints, and all eight trim
+  runs at tt (nominal and five dies), slow and fast gave figures
+  (``signoff sim signoff/cabvor.toml trim`` with the capacitor in a copy
+  of commit 556af28): best codes 34, 38 and 30 and 53.2, 56.5 and
+  48.8 ppm/°C, the sampled dies at codes 33 and 34.
+- The tt start-up stopped at 20.625 µs, the first clock edge after the
+  ramp. With ``abstol=1e-13`` in the start-up deck it ran to its end, as
+  did slow, fast and sampled die 2 at slow. Sampled die 1 at slow then
+  stopped at 10.77 µs inside the ramp, with ``rshunt=1e12`` alone at the
+  same time. With both options it ran to its end (939 s of CPU), and with
+  ``abstol=1e-13`` and ``reltol=5e-5`` and no shunt as well (1148 s). The
+  two gave a final VREF of 0.537047 V and 0.536933 V, so the shunt's
+  error is 0.11 mV, against a 5 mV band. The deck keeps the shunt, since
+  the run with it took about as long as the other runs at slow.
+
+Single-bench start-up runs with ``abstol=1e-13`` (the same copy) settled in
+41.3 µs at tt, 47.0 µs at slow, 33.8 µs at fast and 49.0 µs on sampled die
+2 at slow, and sampled die 1 settled in 51.3 µs with the shunt added. The
+runs end 100 µs after the ramp, where the slowest tail leaves 0.18 mV.
+
+3.19 CI time with shared cores
+------------------------------
+
+With the start-up run 100 µs past the ramp, the ten whole-reference runs
+take about 15 to 17 minutes of CPU each, and one job a core would need two
+rounds of them. CI therefore gives ``signoff run`` more jobs than cores, so
+that the long runs share the cores from the start. A copy of a short tran
+deck took 33.1 s of CPU alone, 37.9 s with eight copies side by side and
+38.1 s with sixteen, so sharing a core costs no CPU time beyond that of a
+full machine. With two jobs a core the clean-clone CI run of commit
+063e1a0 took 35 min (spec check 2000 s) and ended SIGNOFF PASS. The
+sampled long runs started 350 s late, behind the trim and model runs, and
+the last 300 s ran on fewer than eight cores. The spec check used about
+14 000 s of CPU, so it cannot end under about 29 minutes on eight cores
+however the runs are ordered.
+
+Two cuts of CPU time were tried in copies of the trim and dc decks.
+
+- The static fixture's first Newton run of up to 2000 iterations ends on a
+  singular matrix on every die and falls to gmin stepping, so it tripled
+  the iterations (2690 against 790 for a dc die at tt). On the schematic
+  core at slow, eight dies gave the same averaged VREF to the printed digit
+  with and without it, and die 7, which since the node A capacitor is
+  another die, took the transient fallback in both, which the dc bench
+  voids. The long first run was dropped from the fixture.
+- A nested sweep of chop state and temperature in the trim search, to halve
+  its cold operating points, started gmin stepping at every outer step and
+  took 4776 iterations a code against 2077, so it was not kept.
+
+CI now runs four jobs a core, so every long run starts at once.

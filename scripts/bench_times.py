@@ -1,11 +1,13 @@
 #!/usr/bin/env python3
 # ============================================================================
-# bench_times.py   CPU time of each bench run of a sign-off
+# bench_times.py   analysis time of each bench run of a sign-off
 # ============================================================================
 """Reads the ngspice logs that signoff run leaves under build/signoff/NAME/spec
 and prints the analysis time that each run reports through rusage, the
-longest run of each bench and the longest of all. A folder with no run log,
-or a log with no time, is an error."""
+longest run of each bench and the longest of all. ngspice measures that
+time on the wall clock, so it is the CPU time only where each run has a
+core of its own. A folder with no run log, or a log with no time, is an
+error."""
 
 import re
 import sys
@@ -41,10 +43,10 @@ def main(argv):
     longest = None
     for bench, runs in sorted(times.items()):
         seconds, run = max(runs)
-        print(f"{bench:14s} {len(runs):3d} runs, longest {seconds:8.1f} s of CPU ({run})")
+        print(f"{bench:14s} {len(runs):3d} runs, longest {seconds:8.1f} s of analysis ({run})")
         if longest is None or seconds > longest[0]:
             longest = (seconds, bench, run)
-    print(f"longest bench run: {longest[1]} {longest[2]}, {longest[0]:.1f} s of CPU")
+    print(f"longest bench run: {longest[1]} {longest[2]}, {longest[0]:.1f} s of analysis")
     return 0
 
 

@@ -196,7 +196,7 @@ def plot_loop(run, plots):
 
 def plot_startup(run, plots):
     figure, axes = plt.subplots(figsize=PLOT_SIZE)
-    for corner in ("tt", "fast"):
+    for corner in ("tt", "slow", "fast"):
         plot = rawfile.last_plot(need(run / "spec" / "startup" / corner / "startup.raw"))
         time = [1e6 * t for t in plot["time"]]
         axes.plot(time, plot["v(vref)"], label=f"VREF, {corner}")
@@ -405,8 +405,7 @@ def main(argv=None):
         "",
         "## 7 Start-up and chopped output",
         "",
-        "The start-up after a 20 µs supply ramp is plotted below at tt and fast. At slow it does not settle, "
-        "as the open items record.",
+        "The start-up after a 20 µs supply ramp is plotted below at each corner.",
         "",
         f"![Start-up]({pictures}/startup.png)",
         "",

@@ -1,5 +1,5 @@
 # ============================================================================
-# test_bench_times.py   tests of the bench CPU time report
+# test_bench_times.py   tests of the bench analysis time report
 # ============================================================================
 
 import sys
@@ -23,7 +23,7 @@ def test_times_summed_and_longest(tmp_path, capsys):
     times = bench_times.run_times(tmp_path)
     assert times["dc"] == [(3.5, "tt")]
     assert bench_times.main(["bench_times.py", str(tmp_path)]) == 0
-    assert "longest bench run: tran fast, 840.0 s of CPU" in capsys.readouterr().out
+    assert "longest bench run: tran fast, 840.0 s of analysis" in capsys.readouterr().out
 
 
 def test_log_without_time_fails(tmp_path):

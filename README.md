@@ -58,11 +58,12 @@ The datasheet, `doc/datasheet.md`, gives every figure with its plots. It is
 written by `make datasheet` from the sign-off run and the long targets.
 
 The extracted columns below come from `signoff run signoff/cabvor.toml` in
-the CI run of commit 2111d00 (`.ci/run` on a clean clone, 32 min on
-8 cores, ending SIGNOFF OPEN). There every bench simulates the core from its extracted layout
+the CI run of commit 063e1a0 (`.ci/run` on a clean clone, 35 min on
+8 cores, ending SIGNOFF PASS). There every bench simulates the core from its extracted layout
 (capacitance only) and the other blocks from their schematics. The
 schematic column comes from `signoff sim ... dc psr stab --schematic` at
-commit 6c8d595, whose decks of those benches are the same. It was not run
+commit 6c8d595, before the 6 pF capacitor on node A was added, which has
+no effect at DC but changes the stability bench's loop. It was not run
 for the tran, start-up and trim benches, whose long runs were given to the
 extracted core. The corners are tt at 1.20 V and 27 °C, slow (ss, 1.08 V,
 -20 °C) and fast (ff, 1.32 V, 105 °C). The table gives each row of the
@@ -71,29 +72,32 @@ specification at every corner that it names.
 | Row | Limit | Extracted tt | Extracted slow | Extracted fast | Schematic tt / slow / fast | Status |
 |---|---|---|---|---|---|---|
 | Settled VREF, typical corner | 0.490 V to 0.510 V | 0.5051 V | | | not run | met |
-| Settled VREF, every corner | 0.460 V to 0.540 V | 0.5051 V | 0.5367 V | 0.4668 V | not run | met |
+| Settled VREF, every corner | 0.460 V to 0.540 V | 0.5051 V | 0.5368 V | 0.4668 V | not run | met |
 | VREF sigma before trim (30 samples) | ≤ 2 mV | 1.02 mV | 1.12 mV | 0.96 mV | 1.07 / 1.19 / 0.97 mV | met |
 | Temperature coefficient after trim | ≤ 80 ppm/°C | 53.2 | 56.5 | 48.8 | not run | met |
 | DC supply rejection | ≥ 45 dB | 56.2 dB | 51.6 dB | 56.1 dB | 54.6 / 49.2 / 55.6 dB | met |
-| Settled mean less averaged VREF | ±1 mV | 0.14 mV | 0.20 mV | 0.14 mV | not run | met |
-| Ripple, peak to peak | ≤ 300 µV | 51.5 µV | 56.1 µV | 51.7 µV | not run | met |
+| Settled mean less averaged VREF | ±1 mV | 0.16 mV | 0.26 mV | 0.14 mV | not run | met |
+| Ripple, peak to peak | ≤ 300 µV | 51.5 µV | 56.3 µV | 51.6 µV | not run | met |
 | Supply current | ≤ 40 µA | 26.5 µA | | | not run | met |
-| Start-up time after a 20 µs ramp | ≤ 150 µs | 41.3 µs | no figure | 29.2 µs | not run | missed at slow |
-| VREF at the end of start-up | 0.460 V to 0.540 V | 0.5049 V | no figure | 0.4668 V | not run | missed at slow |
-| Phase margin, choppers static | ≥ 55° | 61.9° | 64.8° | 61.3° | 68.1° / 71.6° / 66.3° | met |
+| Start-up time after a 20 µs ramp | ≤ 150 µs | 41.3 µs | 47.0 µs | 33.8 µs | not run | met |
+| VREF at the end of start-up | 0.460 V to 0.540 V | 0.5051 V | 0.5368 V | 0.4669 V | not run | met |
+| Phase margin, choppers static | ≥ 55° | 68.3° | 72.5° | 65.9° | 68.1° / 71.6° / 66.3° | met |
 | Model against transistors (model bench) | ±1.5 mV | -0.08 mV | -0.19 mV | -0.60 mV | | met |
 | Phase-logic bench failures (Icarus, three delay corners) | 0 | 0 | | | | met |
 | Unknown outputs after reset (Icarus) | 0 | 0 | | | | met |
 | Worst slack of the routed phase logic, slow and fast, 5 % derate | ≥ 0 ns | 0.138 ns | | | | met |
 | Routing and rule violations of the phase logic | 0 | 0 | | | | met |
-| Single-state sigma (stretch, printed only) | | 13.0 mV | | | | 12.8 times the averaged sigma |
+| Single-state sigma (stretch, printed only) | | 13.0 mV | | | | 11.6 times the averaged sigma |
 
-At the slow corner the start-up does not settle. VREF swings between about
-0.23 V and 0.50 V, so the start-up post-processing gives no figure (notes
-3.9 and 3.10 of `doc/failures.rst`). A 6 pF capacitor on node A settled it
-in 47.0 µs in single-bench runs, but the CI run with it failed a trim
-operating point and stopped the start-up at tt, so it was taken out again
-(note 3.17). An earlier schematic run had shown a
+At the slow corner the start-up first relaxed between about 0.23 V and
+0.50 V instead of settling, because node B, on the eight times larger R2B,
+lagged node A after the start-up's release (notes 3.9 and 3.10 of
+`doc/failures.rst`). A 6 pF capacitor on node A brings the two time
+constants closer, and the start-up now settles at every corner and on both
+sampled dies (notes 3.17 and 3.18). The start-up deck runs with
+`abstol=1e-13` and a 1 TΩ shunt on every node, without which two runs
+stopped with "timestep too small". The shunt moved the final VREF of a
+sampled die by 0.11 mV. An earlier schematic run had shown a
 5.02 mV sigma at slow and no crossover at fast. There two dies took
 ngspice's transient fallback for the operating point and the stab bench
 ended on an unstable balance with VG at ground. The benches now carry
@@ -115,27 +119,29 @@ are given below, from the same CI run on the extracted core.
 | Swap break-before-make gap | 2 ns to 10 ns | every corner | 3.21 ns to 4.70 ns |
 | VREF pin current | ±30 pA | fast | -1.47 pA |
 | Supply rejection at codes 0 and 63 | ≥ 45 dB | every corner | 48.6 dB at slow |
-| Settling residue of the chopped window | ≤ 30 µV | every corner | 1.13 µV at slow |
+| Settling residue of the chopped window | ≤ 30 µV | every corner | 1.59 µV at slow |
 
 The sampled rows below run on fixed-seed mismatch dies of the extracted
 core, each of which must hold.
 
 | Row | Limit | Dies | Result |
 |---|---|---|---|
-| Settled mean less averaged VREF | ±1 mV | two at fast | 0.086 mV and 0.127 mV |
-| Ripple, peak to peak | ≤ 300 µV | two at fast | 72.7 µV and 55.9 µV |
-| Settling residue | ≤ 30 µV | two at fast | 15.3 µV and 5.4 µV |
+| Settled mean less averaged VREF | ±1 mV | two at fast | 0.082 mV and 0.139 mV |
+| Ripple, peak to peak | ≤ 300 µV | two at fast | 60.1 µV and 55.1 µV |
+| Settling residue | ≤ 30 µV | two at fast | 15.5 µV and 5.5 µV |
 | Best trim code | 1 to 62 | five at tt | 33, 34, 33, 34, 34 |
 | Temperature coefficient at the best code | ≤ 80 ppm/°C | five at tt | 53.5 to 54.7 ppm/°C |
-| Start-up time and final VREF | ≤ 150 µs, 0.460 V to 0.540 V | two at slow | no figure on either die |
+| Start-up time and final VREF | ≤ 150 µs, 0.460 V to 0.540 V | two at slow | 51.3 µs and 49.0 µs, 0.5370 V and 0.5375 V |
 
-With 300 dies of the extracted core (`make mc` at commit 328ae27) the
-sigma of averaged VREF is 1.02 mV at tt and 1.12 mV at slow, against the
-2 mV limit. The best trim codes of the nominal dies are 34 at tt, 38 at slow and 30 at
-fast. The longest bench run of the CI run took 1023 s of CPU (start-up at
-slow), as the log states. The run took 32 min, over the 30 min aim,
-because its ten whole-reference runs of 820 s to 1023 s of CPU need two
-rounds on eight cores.
+With 300 dies of the extracted core (`make mc` at commit 328ae27, before
+the node A capacitor, which does not act at DC) the sigma of averaged VREF
+is 1.02 mV at tt and 1.12 mV at slow, against the 2 mV limit. The best trim
+codes of the nominal dies are 34 at tt, 38 at slow and 30 at fast. The CI
+run took 35 min, over the 30 min aim, and stands in the pending list. Its
+spec check alone took 2000 s, with the sixteen jobs of that commit sharing
+the eight cores. ngspice logs its analysis time on the wall clock, which
+under shared cores is longer than the CPU time (1697 s for the start-up
+at slow, the longest).
 
 The project plants four faults, each a patch in `tests/faults/` that
 signoff applies to a copy, and every one was caught in the CI run.
