@@ -64,18 +64,7 @@ module tb_logic;
   // --------------------------------------------------------------------------
   // Expected outputs, {PH1, PH2, S1, S2, SH}
   // --------------------------------------------------------------------------
-  function automatic logic [4:0] slot_pattern(int slot);
-    case (slot)
-      0:       return 5'b10000;
-      1:       return 5'b10001;
-      2, 3:    return 5'b10100;
-      4, 5:    return 5'b01000;
-      6, 7:    return 5'b01010;
-      default: return 5'bxxxxx;
-    endcase
-  endfunction
-
-  localparam logic [4:0] ResetPattern = 5'b10101;
+  `include "phase_slots.svh"
 
   task automatic check_outputs(string label, logic [4:0] expected);
     logic [4:0] actual;

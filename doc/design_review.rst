@@ -252,8 +252,9 @@ of each attempt.
        1 ms ramp, RST_N released at 80 µs and the clock started at 80 µs,
        run at tt (failures note 3.15). The start-up at slow relaxed
        instead of settling until 6 pF were placed on node A (failures
-       notes 3.9, 3.17 and 3.18). Two late-clock runs stop at the bench's
-       clock buffer, so the cases stand in the pending list.
+       notes 3.9, 3.17 and 3.18). With the start-up deck's solver options
+       of note 3.18 the late-reset and late-clock cases settle on every
+       die, and the 1 ms ramp stands in the pending list.
      - rows ``startup_time_sampled`` and ``startup_final_sampled``
    * - F-9
      - Twelve long runs of 12 to 16 minutes each would take two rounds on

@@ -731,3 +731,13 @@ Two cuts of CPU time were tried in copies of the trim and dc decks.
   took 4776 iterations a code against 2077, so it was not kept.
 
 CI now runs four jobs a core, so every long run starts at once.
+
+With these options ``make startup-reset-late`` and ``make
+startup-clock-late`` (commit 7b967f0, tt) ran the nominal die and both
+sampled dies to their end, where the late-clock runs of note 3.15 had
+stopped on two of the three. Both cases settle on every die. The nominal
+die is within 1 % of its final 0.5052 V 2.3 µs after the ramp, since the
+core starts with the choppers static. Sampled die 1 moves by more than 1 %
+when chopping begins at 80 µs and is within 1 % again 66.4 µs after the
+ramp, and sampled die 2 never leaves the band. The 1 ms ramp was not run
+to its end with these options.

@@ -9,6 +9,8 @@ import resource
 import subprocess
 from pathlib import Path
 
+BENCHES = Path(__file__).resolve().parents[1] / "benches"
+
 NETLIST = Path("build/phase/cabvor_phase.v")
 
 # Liberty corners of the kit that span the supply and temperature range
@@ -141,7 +143,7 @@ def compile_bench(top, sources, folder):
         if not Path(source).is_file():
             raise SimError(f"{source} not found")
     binary = folder / f"{top}.vvp"
-    command = ["iverilog", "-g2012", "-gspecify", "-o", str(binary.resolve()), "-s", top,
+    command = ["iverilog", "-g2012", "-gspecify", "-I", str(BENCHES), "-o", str(binary.resolve()), "-s", top,
                *(str(Path(source).resolve()) for source in sources)]
     code, text = run(command, f"{top}_iverilog.log", folder)
     if code != 0 or not binary.is_file():

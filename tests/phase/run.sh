@@ -16,7 +16,7 @@ if [ ! -f "$netlist" ]; then
 fi
 
 # The kit models draw many unsupported-specify notices, so they go to a file
-if ! iverilog -g2012 -o "$sim" -s tb_cabvor_phase \
+if ! iverilog -g2012 -I benches -o "$sim" -s tb_cabvor_phase \
         tests/phase/tb_cabvor_phase.sv "$netlist" \
         "$cells/sg13g2_udp.v" "$cells/sg13g2_stdcell.v" 2> build/phase/iverilog.log; then
     cat build/phase/iverilog.log >&2
