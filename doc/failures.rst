@@ -730,7 +730,12 @@ Two cuts of CPU time were tried in copies of the trim and dc decks.
   its cold operating points, started gmin stepping at every outer step and
   took 4776 iterations a code against 2077, so it was not kept.
 
-CI now runs four jobs a core, so every long run starts at once.
+CI now runs four jobs a core, so every long run starts at once. The first
+clean-clone run of that (commit 1975000) took 27 min, but the kernel killed
+two of the eight trim searches for want of memory. Each held 3.5 GB, since
+ngspice kept the plot of every one of its 128 sweeps, and eight at once
+passed the machine's 24 GB. The trim deck now destroys each plot once it is
+printed, and a trim search stays near 50 MB.
 
 With these options ``make startup-reset-late`` and ``make
 startup-clock-late`` (commit 7b967f0, tt) ran the nominal die and both

@@ -28,7 +28,8 @@ DECK = """cabvor trim search
 .include {root}/benches/static.spice
 
 * The code and state sources are altered in place, with no reset, so the
-* circuit is parsed once and keeps one mismatch draw.
+* circuit is parsed once and keeps one mismatch draw. Each sweep's plot is
+* destroyed once printed, since the 128 plots of a die held 3.5 GB.
 .control
 set num_threads=1
 option noinit
@@ -52,6 +53,7 @@ foreach c {codes}
     alter vstate dc = state
     dc temp {tstart} {tstop} {tstep}
     print v(vraw) > sweep_{{$c}}_{{$s}}.txt
+    destroy all
   end
 end
 rusage all
