@@ -713,9 +713,7 @@ deck took 33.1 s of CPU alone, 37.9 s with eight copies side by side and
 full machine. With two jobs a core the clean-clone CI run of commit
 063e1a0 took 35 min (spec check 2000 s) and ended SIGNOFF PASS. The
 sampled long runs started 350 s late, behind the trim and model runs, and
-the last 300 s ran on fewer than eight cores. The spec check used about
-14 000 s of CPU, so it cannot end under about 29 minutes on eight cores
-however the runs are ordered.
+the last 300 s ran on fewer than eight cores.
 
 Two cuts of CPU time were tried in copies of the trim and dc decks.
 
@@ -735,7 +733,9 @@ clean-clone run of that (commit 1975000) took 27 min, but the kernel killed
 two of the eight trim searches for want of memory. Each held 3.5 GB, since
 ngspice kept the plot of every one of its 128 sweeps, and eight at once
 passed the machine's 24 GB. The trim deck now destroys each plot once it is
-printed, and a trim search stays near 50 MB.
+printed, and a trim search stays near 50 MB. The clean-clone CI run of
+commit 4228eba then took 26 min (spec check 1529 s) and ended SIGNOFF PASS
+with every figure as in the run of commit 063e1a0.
 
 With these options ``make startup-reset-late`` and ``make
 startup-clock-late`` (commit 7b967f0, tt) ran the nominal die and both

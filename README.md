@@ -58,7 +58,7 @@ The datasheet, `doc/datasheet.md`, gives every figure with its plots. It is
 written by `make datasheet` from the sign-off run and the long targets.
 
 The extracted columns below come from `signoff run signoff/cabvor.toml` in
-the CI run of commit 063e1a0 (`.ci/run` on a clean clone, 35 min on
+the CI run of commit 4228eba (`.ci/run` on a clean clone, 26 min on
 8 cores, ending SIGNOFF PASS). There every bench simulates the core from its extracted layout
 (capacitance only) and the other blocks from their schematics. The
 schematic column comes from `signoff sim ... dc psr stab --schematic` at
@@ -137,11 +137,11 @@ With 300 dies of the extracted core (`make mc` at commit 328ae27, before
 the node A capacitor, which does not act at DC) the sigma of averaged VREF
 is 1.02 mV at tt and 1.12 mV at slow, against the 2 mV limit. The best trim
 codes of the nominal dies are 34 at tt, 38 at slow and 30 at fast. The CI
-run took 35 min, over the 30 min aim, and stands in the pending list. Its
-spec check alone took 2000 s, with the sixteen jobs of that commit sharing
-the eight cores. ngspice logs its analysis time on the wall clock, which
-under shared cores is longer than the CPU time (1697 s for the start-up
-at slow, the longest).
+run took 26 min, inside the 30 min aim, with four signoff jobs a core so
+that the ten whole-reference runs share the eight cores from the start
+(its spec check took 1529 s). ngspice logs its analysis time on the wall
+clock, which under shared cores is longer than the CPU time (1449 s for
+the start-up at slow, the longest).
 
 The project plants four faults, each a patch in `tests/faults/` that
 signoff applies to a copy, and every one was caught in the CI run.
