@@ -254,7 +254,8 @@ of each attempt.
        instead of settling until 6 pF were placed on node A (failures
        notes 3.9, 3.17 and 3.18). With the start-up deck's solver options
        of note 3.18 the late-reset and late-clock cases settle on every
-       die, and the 1 ms ramp stands in the pending list.
+       die. The 1 ms ramp still stops at a clock edge, at 799.4 µs, and
+       stands in the pending list.
      - rows ``startup_time_sampled`` and ``startup_final_sampled``
    * - F-9
      - Twelve long runs of 12 to 16 minutes each would take two rounds on

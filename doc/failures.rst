@@ -744,5 +744,8 @@ stopped on two of the three. Both cases settle on every die. The nominal
 die is within 1 % of its final 0.5052 V 2.3 µs after the ramp, since the
 core starts with the choppers static. Sampled die 1 moves by more than 1 %
 when chopping begins at 80 µs and is within 1 % again 66.4 µs after the
-ramp, and sampled die 2 never leaves the band. The 1 ms ramp was not run
-to its end with these options.
+ramp, and sampled die 2 never leaves the band. The 1 ms ramp (``make
+startup-ramp-1ms``, same commit) stopped with "timestep too small" at
+799.4 µs, on a rising clock edge with VDD at 0.959 V, where it had stopped
+at 645.6 µs before. VREF had already reached 0.506 V during the ramp. The
+case stays in the pending list.
