@@ -683,18 +683,20 @@ that took them out mended.
   run. The dc, trim and model benches now share one fixture
   (``benches/static.spice``) with the dc bench's hints, and all eight trim
   runs at tt (nominal and five dies), slow and fast gave figures
-  (``signoff sim signoff/cabvor.toml trim`` with the capacitor in a copy
-  of commit 556af28): best codes 34, 38 and 30 and 53.2, 56.5 and
-  48.8 ppm/°C, the sampled dies at codes 33 and 34.
+  (``signoff sim signoff/cabvor.toml trim`` with the capacitor and the dc
+  bench's hints in a copy of commit 556af28). The best codes were 34, 38
+  and 30 with 53.2, 56.5 and 48.8 ppm/°C, and the sampled dies took codes
+  33 and 34.
 - The tt start-up stopped at 20.625 µs, the first clock edge after the
   ramp. With ``abstol=1e-13`` in the start-up deck it ran to its end, as
   did slow, fast and sampled die 2 at slow. Sampled die 1 at slow then
   stopped at 10.77 µs inside the ramp, with ``rshunt=1e12`` alone at the
-  same time. With both options it ran to its end (939 s of CPU), and with
-  ``abstol=1e-13`` and ``reltol=5e-5`` and no shunt as well (1148 s). The
-  two gave a final VREF of 0.537047 V and 0.536933 V, so the shunt's
-  error is 0.11 mV, against a 5 mV band. The deck keeps the shunt, since
-  the run with it took about as long as the other runs at slow.
+  same time. With both options it ran to its end (939 s of analysis, on a
+  machine with a core for each run), and with ``abstol=1e-13`` and
+  ``reltol=5e-5`` and no shunt as well (1148 s). The two gave a final
+  VREF of 0.537047 V and 0.536933 V, so the shunt's error is 0.11 mV,
+  against a 5 mV band. The deck keeps the shunt rather than the tighter
+  reltol, which took 22 % longer.
 
 Single-bench start-up runs with ``abstol=1e-13`` (the same copy) settled in
 41.3 µs at tt, 47.0 µs at slow, 33.8 µs at fast and 49.0 µs on sampled die
