@@ -149,6 +149,6 @@ The core is drawn in Magic. Its averaged VRAW in its loop, from the extracted la
 Every row above that is not met, and every part not built yet, stands in the pending list, given below as it was when the datasheet was written.
 
 ```
-crossings                           averaged VREF 546.1 mV at ss, -20 C, 1.08 V with bcs passives and 452.7 mV at ff, 105 C, 1.32 V with wcs passives, outside 0.460 V to 0.540 V; the untrimmed level follows V_D1 over process and sheet resistance, which only the level trim removes (doc/failures.rst note 3.11); no design change tried
+crossings                           averaged VREF 546.1 mV at ss, -20 C, 1.08 V with bcs passives and 452.7 mV at ff, 105 C, 1.32 V with wcs passives, outside 0.460 V to 0.540 V; the untrimmed level follows V_D1 over process and sheet resistance, which only the level trim removes (doc/failures.rst note 3.11); the 93.4 mV between the two is wider than the 80 mV window, so no shift of the untrimmed level can bring both inside; no design change tried
 startup_cases                       make startup-cases at tt with the start-up options of doc/failures.rst note 3.18 (commit 7b967f0): RST_N released at 80 us and the clock started at 80 us both settle on the nominal die and both sampled dies (final VREF 0.5052 V to 0.5056 V); the 1 ms ramp still stops with "timestep too small" at a clock edge, at 799.4 us with those options (VDD 0.959 V, VREF already 0.506 V) against 645.6 us before them; three recorded attempts before them (abstol, rshunt, slower clock edges) each moved the stop (notes 3.15, 3.16 and 3.18)
 ```
