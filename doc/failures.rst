@@ -472,8 +472,8 @@ R3/R2B to R3/R1 is fixed by the temperature coefficient, so within the
 Banba core of the specification only the level trim can take it out, and
 the rows judge the untrimmed level at code 32. The two crossings lie
 93.4 mV apart, more than the 80 mV width of the window, so no shift of the
-untrimmed level, such as a change of R3, could bring both inside. The start-up sweep at
-ss, 105 °C was mended later (note 3.14).
+untrimmed level, such as a change of R3, could bring both inside. The
+start-up sweep at ss, 105 °C was mended later (note 3.14).
 A weaker sink tried for note 3.9 gave sink ratios of 1.45 and 1.33 at the
 two hot, low-supply crossings, under the 1.5 of ``startup_sink``, which is
 one more reason it was taken out.
