@@ -53,13 +53,14 @@ ITAIL 0     VTAIL 1u
 XLOAD VSS   VREF VTAIL VTAIL sg13_lv_pmos w=4u l=1u
 
 * KLU, because SPARSE stalls in gmin stepping on the extracted core's
-* resistor chains at the slow corner. The first Newton run from the hints
-* meets a singular matrix on every die and ends in gmin stepping, so a
-* longer first run (itl1=2000) only tripled the iterations.
-.options reltol=1e-4 method=gear klu
+* resistor chains at the slow corner.
+.options reltol=1e-4 method=gear klu itl1=2000
 
-* Hints for the operating point. Gmin stepping starts again from zero
-* without them, and on the schematic core it has ended on the unstable
-* balance with VG at ground (stab at fast) or fallen back to a transient
-* start (dc at slow).
+* Hints for the operating point, and a long first Newton run from them.
+* Gmin stepping starts again from zero without the hints, and on the
+* schematic core it has ended on the unstable balance with VG at ground
+* (stab at fast) or fallen back to a transient start (dc at slow). The
+* first run ends on a singular matrix on most dies and costs about 1900
+* iterations, but without it die 218 of make mc at tt fell back to a
+* transient start.
 .nodeset v(xdut.vg)={vdd-0.6} v(xdut.vb)=0.33 v(xdut.va)=0.33 v(vraw)=0.5 v(vref)=0.5
