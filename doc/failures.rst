@@ -477,6 +477,10 @@ start-up sweep at ss, 105 °C was mended later (note 3.14).
 A weaker sink tried for note 3.9 gave sink ratios of 1.45 and 1.33 at the
 two hot, low-supply crossings, under the 1.5 of ``startup_sink``, which is
 one more reason it was taken out.
+With the node A capacitor of note 3.18 (``make crossings`` at commit
+8a77e2e) the averaged VREF at each crossing was unchanged to 0.1 mV, every
+switch, filter and start-up row was met again, and the phase margins rose
+to 73.0°, 63.0°, 66.1°, 63.7° and 73.7° in the order of the table.
 
 3.12 Open-loop start-up sweep without an operating point
 --------------------------------------------------------
