@@ -731,7 +731,10 @@ Two cuts of CPU time were tried in copies of the trim and dc decks.
   core at slow, eight dies gave the same averaged VREF to the printed digit
   with and without it, and die 7, which since the node A capacitor is
   another die, took the transient fallback in both, which the dc bench
-  voids. The long first run was dropped from the fixture.
+  voids. The long first run was dropped from the fixture, but ``make mc``
+  at tt then voided die 218, which took the transient fallback without it
+  and converged by gmin stepping with it (504.1 mV). The long first run is
+  back in the fixture (commit 7f86090).
 - A nested sweep of chop state and temperature in the trim search, to halve
   its cold operating points, started gmin stepping at every outer step and
   took 4776 iterations a code against 2077, so it was not kept.
@@ -743,7 +746,10 @@ ngspice kept the plot of every one of its 128 sweeps, and eight at once
 passed the machine's 24 GB. The trim deck now destroys each plot once it is
 printed, and a trim search stays near 50 MB. The clean-clone CI run of
 commit 4228eba then took 26 min (spec check 1529 s) and ended SIGNOFF PASS
-with every figure as in the run of commit 063e1a0.
+with every figure as in the run of commit 063e1a0, and so did the run of
+commit ada1b9b (26 min, spec check 1519 s). Both ran without the long
+first Newton run, which adds about 1900 iterations to each of the 93 dc
+runs.
 
 With these options ``make startup-reset-late`` and ``make
 startup-clock-late`` (commit 7b967f0, tt) ran the nominal die and both
@@ -752,7 +758,9 @@ stopped on two of the three. Both cases settle on every die. The nominal
 die is within 1 % of its final 0.5052 V 2.3 µs after the ramp, since the
 core starts with the choppers static. Sampled die 1 moves by more than 1 %
 when chopping begins at 80 µs and is within 1 % again 66.4 µs after the
-ramp, and sampled die 2 never leaves the band. The 1 ms ramp (``make
+ramp, and sampled die 2 never leaves the band. The two cases were also
+started at slow (commit 7f86090) and stopped before their end to leave the
+machine to a CI run, so they have no result at slow. The 1 ms ramp (``make
 startup-ramp-1ms``, same commit) stopped with "timestep too small" at
 799.4 µs, on a rising clock edge with VDD at 0.959 V, where it had stopped
 at 645.6 µs before. VREF had already reached 0.506 V during the ramp. The

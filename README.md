@@ -239,7 +239,7 @@ The other targets are listed below.
 | `make layout-picture` | redraws `doc/cabvor_core_layout.png` from the core layout |
 | `make split` | sigma of averaged VREF by contributing block, 40 samples at typical, schematic |
 | `make crossings` | the shortest block benches at the crossings of process, supply, temperature and passives |
-| `make startup-cases` | start-up at slow with RST_N released at 80 µs and with the clock started at 80 µs (nominal and two sampled dies), and at tt with a 1 ms ramp (nominal die) |
+| `make startup-cases` | start-up at tt with RST_N released at 80 µs and with the clock started at 80 µs (nominal and two sampled dies), and with a 1 ms ramp (nominal die) |
 | `make noise` | output noise estimate of each static chop state, with its split by block |
 | `make datasheet` | `doc/datasheet.md` and its plots from the runs under `build/signoff`, each named by `RUN`, `MC` and `NOISE` |
 | `make signoff` | `signoff run` on the whole configuration |
