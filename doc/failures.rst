@@ -749,7 +749,10 @@ commit 4228eba then took 26 min (spec check 1529 s) and ended SIGNOFF PASS
 with every figure as in the run of commit 063e1a0, and so did the run of
 commit ada1b9b (26 min, spec check 1519 s). Both ran without the long
 first Newton run, which adds about 1900 iterations to each of the 93 dc
-runs.
+runs. The CI run of commit 7f86090, with that run back, ended SIGNOFF PASS
+with the same figures in 34 min, but the start-up cases and ``make mc``
+shared the machine for its first 19 minutes, so its time on an idle
+machine was not measured.
 
 With these options ``make startup-reset-late`` and ``make
 startup-clock-late`` (commit 7b967f0, tt) ran the nominal die and both

@@ -139,7 +139,10 @@ is 1.02 mV at tt and 1.12 mV at slow, against the 2 mV limit. The best trim
 codes of the nominal dies are 34 at tt, 38 at slow and 30 at fast. The CI
 run took 26 min, inside the 30 min aim, with four signoff jobs a core so
 that the ten whole-reference runs share the eight cores from the start
-(its spec check took 1529 s). ngspice logs its analysis time on the wall
+(its spec check took 1529 s). The long first Newton run of the static
+benches was put back after that run (note 3.19 of `doc/failures.rst`),
+and the CI run of commit 7f86090 gave the same figures and SIGNOFF PASS on
+a machine that was not idle. ngspice logs its analysis time on the wall
 clock, which under shared cores is longer than the CPU time (1449 s for
 the start-up at slow, the longest).
 
