@@ -37,20 +37,24 @@ flow:
 	$(PYTHON) scripts/flow_phase.py
 
 # ----------------------------------------------------------------------------
-# Layout of the reference core
+# Layout of the analog blocks
 # ----------------------------------------------------------------------------
-# Magic draws the core, the EXTBlock layer is added afterwards, and the
-# project's own rule script measures LU.b and the wide-metal spacing.
+# Magic draws each block from its script in layout/, the EXTBlock layer is
+# added afterwards, and the project's own rule script measures LU.b and the
+# wide-metal spacing. layout-NAME draws one block.
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 MAGICRC        := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+BLOCKS         := $(patsubst layout/%.tcl,%,$(wildcard layout/cabvor_*.tcl))
 CORE_GDS       := build/layout/cabvor_core.gds
 
-layout:
+layout: $(addprefix layout-,$(BLOCKS))
+
+layout-%:
 	@test -n "$(KLAYOUT_PYTHON)" || { echo "make: PYTHON_EXE names no Python with klayout" >&2; exit 1; }
-	rm -f $(CORE_GDS)
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/cabvor_core.tcl < /dev/null
-	$(KLAYOUT_PYTHON) scripts/gds_post.py $(CORE_GDS)
-	$(KLAYOUT_PYTHON) scripts/layout_rules.py $(CORE_GDS)
+	rm -f build/layout/$*.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl < /dev/null
+	$(KLAYOUT_PYTHON) scripts/gds_post.py build/layout/$*.gds
+	$(KLAYOUT_PYTHON) scripts/layout_rules.py build/layout/$*.gds
 
 layout-picture: layout
 	klayout -zz -r scripts/layout_picture.py -rd gds=$(CORE_GDS) -rd png=doc/cabvor_core_layout.png

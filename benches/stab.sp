@@ -3,6 +3,14 @@ cabvor stab: OTA loop gain at VG by two-injection probe
 * stab.sp   loop phase margin at trim codes 0, 31, 32 and 63
 * ============================================================================
 
+* Every leaf is included here, so a configuration that lists one drawn block
+* takes the others as schematics. signoff drops the copy of each listed cell.
+.include cells/cabvor_core.spice
+.include cells/cabvor_mirror.spice
+.include cells/cabvor_ota.spice
+.include cells/cabvor_startup.spice
+.include cells/cabvor_swapdrv.spice
+
 .param state = 1
 .param code  = 32
 .param itest = 0

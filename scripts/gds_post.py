@@ -40,8 +40,8 @@ def main(argv):
     layout.read(argv[1])
     count = add_extblock(layout)
     if count == 0:
-        print(f"{argv[1]}: no rppd cell found", file=sys.stderr)
-        return 1
+        print(f"{argv[1]}: no rppd cell, nothing added")
+        return 0
     layout.write(argv[1])
     print(f"{argv[1]}: EXTBlock added to {count} rppd cells")
     return 0
