@@ -41,13 +41,17 @@ flow:
 # ----------------------------------------------------------------------------
 # Magic draws each block from its script in layout/, the EXTBlock layer is
 # added afterwards, and the project's own rule script measures LU.b and the
-# wide-metal spacing. layout-NAME draws one block.
+# wide-metal spacing. layout-NAME draws one block. The centroids of the
+# matched groups are then traced on the GDS and printed; the match bench of
+# signoff/cabvor.toml judges them.
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 MAGICRC        := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 BLOCKS         := $(patsubst layout/%.tcl,%,$(wildcard layout/cabvor_*.tcl))
+MATCHED        := cabvor_core cabvor_mirror cabvor_ota cabvor_filter
 CORE_GDS       := build/layout/cabvor_core.gds
 
 layout: $(addprefix layout-,$(BLOCKS))
+	$(PYTHON) scripts/layout_match.py $(filter $(MATCHED),$(BLOCKS))
 
 layout-%:
 	@test -n "$(KLAYOUT_PYTHON)" || { echo "make: PYTHON_EXE names no Python with klayout" >&2; exit 1; }

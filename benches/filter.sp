@@ -34,12 +34,8 @@ XBS2  S2    S2IN VDDL VSS sg13g2_buf_1
 * Filter and load
 * ----------------------------------------------------------------------------
 XDUT  VDD VSS IN OUT S1 S2 SH cabvor_filter
-CLOAD OUT   0  2p
-* The load is one input device of a p-input error amplifier. Its source and
-* body are fed by half of a 2 uA tail, so they sit one source-gate voltage
-* above its gate, as in the next stage.
-ITAIL 0     VTAIL 1u
-XLOAD VSS   OUT VTAIL VTAIL sg13_lv_pmos w=4u l=1u
+XLOAD OUT VSS cabvor_load
+.include benches/load.spice
 
 .ic v(OUT)=0 v(XDUT.N1)=0 v(XDUT.N2)=0
 

@@ -59,7 +59,6 @@ XCWVG   VG    VSS cparasitic c=20f
 XCWVB   VB    VSS cparasitic c=10f
 XCWIN   VA    VSS cparasitic c=8f
 XCWVA   VA    VSS cparasitic c=10f
-XCA     VA    VSS cap_cmim w=63u l=63u   $ node A capacitor of cabvor_analog
 XCWVR   VRAW  VSS cparasitic c=10f
 XCWIB   IBIAS VSS cparasitic c=5f
 

@@ -52,12 +52,8 @@ XBT5 TRIM5 C5 VDDL VSS sg13g2_buf_1
 * ----------------------------------------------------------------------------
 XDUT  VDD VSS CLK RST_N TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 VREF cabvor
 VPIN  VREF VLOAD 0
-CLOAD VLOAD 0 2p
-* The load is one input device of a p-input error amplifier. Its source and
-* body are fed by half of a 2 uA tail, so they sit one source-gate voltage
-* above its gate, as in the next stage.
-ITAIL 0     VTAIL 1u
-XLOAD VSS   VLOAD VTAIL VTAIL sg13_lv_pmos w=4u l=1u
+XLOAD VLOAD VSS cabvor_load
+.include benches/load.spice
 
 * ----------------------------------------------------------------------------
 * Reset state of the phase logic as a starting guess

@@ -13,12 +13,6 @@ XSWAP   VDD VSS PH1 PH2 GXA GXF GYA GYF cabvor_swapdrv
 XOTA    VDD VSS VB VA VG PH1 PH2 IBIAS cabvor_ota
 XSTART  VDD VSS VG VB cabvor_startup
 
-* Node A sits on R2A, an eighth of R2B, so without this capacitor it settles
-* many times faster than node B. After the start-up release the current
-* then falls with node B lagging, and at ss, -20 C the OTA drove the core
-* off again in a relaxation cycle. 6 pF brings the two time constants closer.
-XCA     VA   VSS  cap_cmim w=63u l=63u                $ 6 pF, ends the start-up relaxation at slow
-
 * output
 XFILTER VDD VSS VRAW VREF S1 S2 SH cabvor_filter
 

@@ -52,6 +52,15 @@ XSXF  F   GXF XP VSS sg13_lv_nmos w=1.3u l=0.13u    $ Ron about 12 x Ron of XSXA
 XSYF  F   GYF YP VSS sg13_lv_nmos w=1.3u l=0.13u    $ as XSXF
 
 * ----------------------------------------------------------------------------
+* Node A capacitor
+* ----------------------------------------------------------------------------
+* Node A sits on R2A, an eighth of R2B, so without this capacitor it settles
+* many times faster than node B. After the start-up release the current
+* then falls with node B lagging, and at ss, -20 C the OTA drove the core
+* off again in a relaxation cycle. 6 pF brings the two time constants closer.
+XCA   VA  VSS cap_cmim w=63u l=63u                  $ 6 pF, ends the start-up relaxation at slow; one plate, drawn beside the pair
+
+* ----------------------------------------------------------------------------
 * R2A, R2B and R3
 * ----------------------------------------------------------------------------
 XR2A  VA   VSS  VSS cabvor_core_r11                 $ 11 units, one eighth of R2B for the 8:1 branch currents

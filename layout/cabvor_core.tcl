@@ -442,6 +442,12 @@ foreach {name drain gate source} $switches {
         viagate 0 doports 0]
 }
 
+# The generator stops at 30 um a side unless told otherwise. One 63 um
+# plate keeps the 6 pF of the schematic in a single device.
+set cap_side 63.0
+set cap_cell [magic::gencell_makecell sg13g2::cap_cmim w $cap_side l $cap_side \
+    wmax $cap_side lmax $cap_side doports 0]
+
 cellname create cabvor_core
 load cabvor_core
 box values 0 0 0 0
@@ -580,6 +586,36 @@ dict for {net xs} $strips {
 pin XP m3 [expr {$pair_x - 2.0}] [dict get $level_y XP]
 pin YP m3 [expr {$pair_x + 2.0}] [dict get $level_y YP]
 pin VA m3 [expr {$pair_x}] [dict get $level_y VA]
+
+# ----------------------------------------------------------------------------
+# Node A capacitor
+# ----------------------------------------------------------------------------
+# The plate sits left of the ring. VA climbs from its Metal3 level to the
+# TopMetal1 top plate beside it, and the Metal5 bottom plate drops to the
+# ring on a tab below.
+set plate_half [expr {$cap_side / 2.0 + 0.6}]
+set cap_x      [expr {$ring_left - 5.0 - $plate_half}]
+set cap_y      [expr {($ring_bottom + $ring_top) / 2.0}]
+set stack_x    [expr {$ring_left - 2.5}]
+place $cap_cell $cap_x $cap_y
+
+set va_y [dict get $level_y VA]
+hwire m3 $stack_x [lmin [dict get $strips VA]] $va_y
+rect m3 [expr {$stack_x - 0.8}] [expr {$va_y - 0.8}] [expr {$stack_x + 0.8}] [expr {$va_y + 0.8}]
+rect m4 [expr {$stack_x - 0.8}] [expr {$va_y - 0.8}] [expr {$stack_x + 0.8}] [expr {$va_y + 0.8}]
+rect m5 [expr {$stack_x - 0.8}] [expr {$va_y - 0.8}] [expr {$stack_x + 0.8}] [expr {$va_y + 0.8}]
+via via3 $stack_x $va_y
+via via4 $stack_x $va_y
+rect via5 [expr {$stack_x - 0.5}] [expr {$va_y - 0.5}] [expr {$stack_x + 0.5}] [expr {$va_y + 0.5}]
+rect m6 [expr {$stack_x + 1.0}] [expr {$va_y - 1.0}] [expr {$cap_x}] [expr {$va_y + 1.0}]
+
+set tab_y [expr {$cap_y - $plate_half + 2.0}]
+rect m5 [expr {$cap_x + $plate_half - 1.0}] [expr {$tab_y - 0.8}] [expr {$stack_x + 0.8}] [expr {$tab_y + 0.8}]
+foreach layer {m4 m3 m2 m1} {
+    rect $layer [expr {$stack_x - 0.8}] [expr {$tab_y - 0.8}] [expr {$stack_x + 0.8}] [expr {$tab_y + 0.8}]
+}
+foreach type {via4 via3 via2 via1} {via $type $stack_x $tab_y}
+hwire m1 $stack_x [expr {$ring_left + 0.2}] $tab_y 0.5
 
 # ----------------------------------------------------------------------------
 # Risers
