@@ -48,7 +48,6 @@ KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 MAGICRC        := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 BLOCKS         := $(patsubst layout/%.tcl,%,$(wildcard layout/cabvor_*.tcl))
 MATCHED        := cabvor_core cabvor_mirror cabvor_ota cabvor_filter
-CORE_GDS       := build/layout/cabvor_core.gds
 
 layout: $(addprefix layout-,$(BLOCKS))
 	$(PYTHON) scripts/layout_match.py $(filter $(MATCHED),$(BLOCKS))
@@ -60,8 +59,11 @@ layout-%:
 	$(KLAYOUT_PYTHON) scripts/gds_post.py build/layout/$*.gds
 	$(KLAYOUT_PYTHON) scripts/layout_rules.py build/layout/$*.gds
 
+# one small picture of each block in doc/
 layout-picture: layout
-	klayout -zz -r scripts/layout_picture.py -rd gds=$(CORE_GDS) -rd png=doc/cabvor_core_layout.png
+	for block in $(BLOCKS); do \
+	    klayout -zz -r scripts/layout_picture.py -rd gds=build/layout/$$block.gds -rd png=doc/$${block}_layout.png || exit 1; \
+	done
 
 # ----------------------------------------------------------------------------
 # Simulation

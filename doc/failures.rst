@@ -469,7 +469,9 @@ level misses and the start-up sweep at ss, 105 °C stay in the pending list.
 No design change was tried for the level. Its spread is the DTMOST
 voltage's own spread over process, scaled by R3/R2B, and the ratio of
 R3/R2B to R3/R1 is fixed by the temperature coefficient, so within the
-Banba core of the specification only the level trim can take it out, and
+Banba core of the specification only a trim of the level could take it
+out. The reference has none: TRIM0 to TRIM5 set R1, which trims the
+temperature coefficient and moves the level only as a side effect, and
 the rows judge the untrimmed level at code 32. The two crossings lie
 93.4 mV apart, more than the 80 mV width of the window, so no shift of the
 untrimmed level, such as a change of R3, could bring both inside. The

@@ -351,7 +351,7 @@ def main(argv=None):
             ["VSS", "0 V", "ground and substrate"],
             ["CLK", "800 kHz", "chop clock, divided into 200 kHz chop phases"],
             ["RST_N", "VSS or VDD", "low holds chop state 1 with VREF following VRAW"],
-            ["TRIM0 to TRIM5", "VSS or VDD", "level trim code, 0 to 63, held static"],
+            ["TRIM0 to TRIM5", "VSS or VDD", "temperature-coefficient trim of R1, code 0 to 63, held static"],
             ["VREF", "0.5 V", "output, for 2 pF and the gate of a p-input stage"],
         ]),
         "",

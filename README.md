@@ -49,7 +49,7 @@ The ports of the top level `cabvor` are listed below.
 | VSS | 0 V | ground and substrate |
 | CLK | 800 kHz | chop clock, one chop period is four clock periods |
 | RST_N | VSS or VDD | low holds chop state 1 with S1 and SH high, so VREF follows VRAW |
-| TRIM0..TRIM5 | VSS or VDD | R1 code, 0 to 63, static |
+| TRIM0..TRIM5 | VSS or VDD | temperature-coefficient trim of R1, code 0 to 63, static; the level moves with it only as a side effect |
 | VREF | 0.5 V | load of 2 pF and one error-amplifier input gate |
 
 ## 2 Results
