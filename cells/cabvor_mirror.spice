@@ -13,7 +13,6 @@
 XRS   VDD  S    VDD       rppd         w=1u  l=1000u    $ about 260 kohm, 0.13 V; 1 um wide, so it adds only about 0.04 % to the unit current
 XMS   MID  VG   S    VDD  sg13_lv_pmos w=8u  l=7.5u     $ W >= 8 um against the width draw, two halves as the model stops at L = 10 um
 XMD   D    VG   MID  VDD  sg13_lv_pmos w=8u  l=7.5u     $ drain half of the unit
-XCWS  S    VDD  cparasitic c=3f                         $ strap from the resistor to the source
 .ends cabvor_mirror_unit
 
 * ----------------------------------------------------------------------------
@@ -53,12 +52,5 @@ XR02  VDD VG IRAW  cabvor_mirror_unit
 * OTA bias, 2 units for 1 uA
 XO01  VDD VG IBIAS cabvor_mirror_unit
 XO02  VDD VG IBIAS cabvor_mirror_unit
-
-* ----------------------------------------------------------------------------
-* Wire loads
-* ----------------------------------------------------------------------------
-* The block has no VSS pin, so its wire loads return to VDD, the n-well below.
-XCWG  VG   VDD cparasitic c=15f    $ gate strap along the unit rows
-XCWA  IA   VDD cparasitic c=5f     $ drain strap of the 16 branch A units
 
 .ends cabvor_mirror
