@@ -287,6 +287,11 @@ foreach net $drain_nets {
     set y [dict get $track_y $net]
     set low  [tcl::mathfunc::min {*}$xs]
     set high [tcl::mathfunc::max {*}$xs]
+    # a net of one unit gets a stub long enough for the Metal3 area rule
+    if {$high - $low < 0.5} {
+        set low  [expr {$low - 0.25}]
+        set high [expr {$high + 0.25}]
+    }
     hwire m3 $low $high $y
     dict set pins $net [list m3 [expr {($low + $high) / 2.0}] $y]
 }
