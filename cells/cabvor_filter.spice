@@ -41,7 +41,11 @@ XCH    HOLD VSS      cap_cmim     w=26u   l=26u       $ 1.02 pF, period factor 0
 * SHB lags SH by one inverter, so each share edge leaves a spike of about
 * 0.2 mV and 0.1 ns on the hold node before the dummies take the charge back.
 * With the 2 pF load this resistor is a 200 ns low-pass, which removes the
-* spike, and it still settles the load within the 625 ns share slot.
-XRO    HOLD OUT VSS  rppd         w=1u    l=384u      $ about 100 kohm
+* spike, and it still settles the load within the 625 ns share slot. It is
+* drawn as four bars of 96 um in series.
+XRO1   HOLD RO1 VSS  rppd         w=1u    l=96u       $ about 100 kohm in all
+XRO2   RO1  RO2 VSS  rppd         w=1u    l=96u       $ as XRO1
+XRO3   RO2  RO3 VSS  rppd         w=1u    l=96u       $ as XRO1
+XRO4   RO3  OUT VSS  rppd         w=1u    l=96u       $ as XRO1
 
 .ends cabvor_filter
