@@ -144,7 +144,9 @@ proc track {net x} {
 # The kit's gate contact on a 0.15 um finger sits closer than the Metal1
 # space to the widened drain pads, so the gates are drawn without it and
 # get their own contact further down.
-foreach length {0.15 0.3} {
+set switch_cell {}
+foreach {left_name right_name length gate inner outer} $switches {
+    if {[dict exists $switch_cell $length]} continue
     dict set switch_cell $length [magic::gencell_makecell sg13g2::sg13_lv_nmos \
         w $switch_width l $length nf 1 guard 0 conn_gates 1 topc 0 botc 0 \
         viagate 0 doports 0]
