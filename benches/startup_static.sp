@@ -57,12 +57,8 @@ XBT5  TRIM5 C5  VDD VSS sg13g2_buf_1
 * Reference and load
 * ----------------------------------------------------------------------------
 XDUT  VDD VSS PH1 PH2 S1 S2 SH TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 VRAW VREF cabvor_analog
-CLOAD VREF 0 2p
-* The load is one input device of a p-input error amplifier. Its source and
-* body are fed by half of a 2 uA tail, so they sit one source-gate voltage
-* above its gate, as in the next stage.
-ITAIL 0     VTAIL 1u
-XLOAD VSS   VREF VTAIL VTAIL sg13_lv_pmos w=4u l=1u
+XLOAD VREF VSS cabvor_load
+.include benches/load.spice
 
 * The same options as the chopped start-up bench, whose notes give the
 * reasons for KLU, abstol and the shunt.

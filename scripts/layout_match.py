@@ -27,6 +27,18 @@ WORK = ROOT / "build" / "match"
 DEVICE = re.compile(r"^\* device instance \$(\d+) (\S+) \*1 (-?[\d.]+),(-?[\d.]+) (\S+)$")
 GRID = 0.005
 
+# KLayout's orientation codes applied to a vector
+ORIENTATIONS = {
+    "r0":   lambda x, y: (x, y),
+    "r90":  lambda x, y: (-y, x),
+    "r180": lambda x, y: (-x, -y),
+    "r270": lambda x, y: (y, -x),
+    "m0":   lambda x, y: (x, -y),
+    "m45":  lambda x, y: (y, x),
+    "m90":  lambda x, y: (-x, y),
+    "m135": lambda x, y: (-y, -x),
+}
+
 
 class MatchError(Exception):
     pass
@@ -44,6 +56,16 @@ class Device:
         self.y = y
         self.nets = nets
         self.params = params
+
+    def centre(self):
+        """Centre of a MIM plate, whose position is a corner; the position of
+        any other device."""
+        if self.model != "cap_cmim":
+            return self.x, self.y
+        half_x = float(self.params["w"].rstrip("u")) / 2
+        half_y = float(self.params["l"].rstrip("u")) / 2
+        dx, dy = ORIENTATIONS[self.orientation](half_x, half_y)
+        return self.x + dx, self.y + dy
 
     @property
     def kind(self):
@@ -64,7 +86,15 @@ class Device:
         return {self.nets[0], self.nets[1]}
 
 
-def parse_netlist(path):
+def canonical(net, ports):
+    """A net that carries the labels of kit cells as well as a port label
+    (A|S1) is named by the port."""
+    names = net.replace("\\", "").split("|")
+    named = [name for name in names if name in ports]
+    return named[0] if named else "|".join(names)
+
+
+def parse_netlist(path, ports=()):
     """Devices of a flat netlist written with the deck's spice comments."""
     lines = []
     for line in Path(path).read_text().splitlines():
@@ -92,7 +122,7 @@ def parse_netlist(path):
                 key, value = word.split("=", 1)
                 params[key.lower()] = value
             else:
-                nets.append(word.replace("\\", ""))
+                nets.append(canonical(word, ports))
         model = nets.pop()
         if model != place[4]:
             raise MatchError(f"{path}: {words[0]} is {model}, its position names {place[4]}")
@@ -122,7 +152,16 @@ def extract(block):
     (folder / "extract.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0 or not netlist.is_file():
         raise MatchError(f"{block}: the kit's extraction failed, see {folder / 'extract.log'}")
-    return parse_netlist(netlist)
+    return parse_netlist(netlist, block_ports(block))
+
+
+def block_ports(block):
+    path = ROOT / "cells" / f"{block}.spice"
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if len(words) > 2 and words[0].lower() == ".subckt" and words[1] == block:
+            return words[2:]
+    raise MatchError(f"{path} holds no .subckt {block}")
 
 
 # ----------------------------------------------------------------------------
@@ -183,7 +222,8 @@ def network(devices, start, barriers):
 
 
 def centroid(devices):
-    return (sum(d.x for d in devices) / len(devices), sum(d.y for d in devices) / len(devices))
+    centres = [d.centre() for d in devices]
+    return (sum(x for x, y in centres) / len(centres), sum(y for x, y in centres) / len(centres))
 
 
 def pitch(values):
@@ -280,17 +320,20 @@ def ota(devices):
 
 def filter_block(devices, axis):
     def capacitor(track):
-        nodes = {net for d in mos_on(devices, "nmos", gate=track) for net in d.channel()} - {"IN"}
+        switches = mos_on(devices, "nmos", "IN", gate=track)
+        nodes = {net for d in only(switches, f"switch from IN gated by {track}") for net in d.channel()} - {"IN"}
         return only([d for d in devices if d.model == "cap_cmim" and set(d.nets[:2]) & nodes],
                     f"capacitor tracked by {track}")
 
     first, second = capacitor("S1"), capacitor("S2")
-    figure, detail = offset(first, second, "C1 against C2")
+    if {(d.params["w"], d.params["l"]) for d in first + second} != {(first[0].params["w"], first[0].params["l"])}:
+        raise MatchError("C1 and C2 differ in size")
     (x1, y1), (x2, y2) = centroid(first), centroid(second)
-    side = math.sqrt(float(first[0].params["a"].rstrip("p")))
-    unit = detail[2] if len(first) > 1 else side
+    unit = float(first[0].params["w"].rstrip("u"))
+    if len(first) > 1:
+        unit = pitch([d.centre()[0] for d in first + second])
     figure = max(abs((x1 + x2) / 2 - axis) / unit, abs(y1 - y2) / unit)
-    return {"filter_c": [(figure, ((x1 + x2) / 2 - axis, y1 - y2, unit, unit), "C1 and C2 about the block axis")]}
+    return {"filter_c": (figure, ((x1 + x2) / 2 - axis, y1 - y2, unit, unit), "C1 and C2 about the block axis")}
 
 
 def block_axis(block):
@@ -314,8 +357,7 @@ BLOCKS = {
 def figures(block):
     devices = extract(block)
     if block == "cabvor_filter":
-        groups = filter_block(devices, block_axis(block))
-        return {name: items[0] for name, items in groups.items()}
+        return filter_block(devices, block_axis(block))
     result = {}
     for name, pairs in BLOCKS[block](devices).items():
         result[name] = worst(pairs)

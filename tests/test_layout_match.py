@@ -67,3 +67,9 @@ def test_a_swapped_drain_moves_the_centroid(devices):
 def test_a_missing_chain_fails(devices):
     with pytest.raises(layout_match.MatchError):
         layout_match.chain(devices, "$21", "VSS")
+
+
+def test_a_port_label_names_a_net_shared_with_kit_cell_pins():
+    assert layout_match.canonical("A|S1", ["IN", "S1"]) == "S1"
+    assert layout_match.canonical("\\$14", ["IN", "S1"]) == "$14"
+    assert layout_match.canonical("A|Y", ["IN"]) == "A|Y"
