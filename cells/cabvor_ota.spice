@@ -33,8 +33,8 @@ XM1   DRAIN1 GATE1  SOURCE1 TAIL sg13_lv_pmos w=16u   l=1u   ng=2     $ weak inv
 XM2   DRAIN2 GATE2  SOURCE2 TAIL sg13_lv_pmos w=16u   l=1u   ng=2     $ as XM1
 XRS1  TAIL   SOURCE1 VSS         rppd         w=1u    l=108u          $ about 28 kohm, halves gm for the loop crossover
 XRS2  TAIL   SOURCE2 VSS         rppd         w=1u    l=108u          $ as XRS1
-XML1  FOOT1  LOADG  VSS    VSS   sg13_lv_nmos w=2u    l=4u            $ 1 uA, same density as XMB1 and XM6
-XML2  FOOT2  LOADG  VSS    VSS   sg13_lv_nmos w=2u    l=4u            $ as XML1
+XML1  FOOT1  LOADG  VSS    VSS   sg13_lv_nmos w=2u    l=4u   ng=2     $ 1 uA, same density as XMB1 and XM6, two fingers for the common centroid
+XML2  FOOT2  LOADG  VSS    VSS   sg13_lv_nmos w=2u    l=4u   ng=2     $ as XML1
 XMC1  DRAIN1 IBIAS  FOOT1  VSS   sg13_lv_nmos w=4u    l=1u            $ cascode, the lv NMOS alone gives a gain of only about 40
 XMC2  DRAIN2 IBIAS  FOOT2  VSS   sg13_lv_nmos w=4u    l=1u            $ as XMC1
 
