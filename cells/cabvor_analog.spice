@@ -31,5 +31,9 @@ XCWVR   VRAW  VSS cparasitic c=10f   $ R3 node to the filter
 XCWIB   IBIAS VSS cparasitic c=5f    $ bias line to the OTA
 XCWP1   PH1   VSS cparasitic c=15f   $ phase line to drivers and choppers
 XCWP2   PH2   VSS cparasitic c=15f   $ phase line to drivers and choppers
+XCWXA   GXA   VSS cparasitic c=10f   $ gate line to the core
+XCWXF   GXF   VSS cparasitic c=10f
+XCWYA   GYA   VSS cparasitic c=10f
+XCWYF   GYF   VSS cparasitic c=10f
 
 .ends cabvor_analog

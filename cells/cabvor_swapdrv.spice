@@ -40,12 +40,4 @@ XNXF1  nxf   PH2  VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XPXF2  GXF   nxf  VDD VDD sg13_lv_pmos w=2u   l=0.13u
 XNXF2  GXF   nxf  VSS VSS sg13_lv_nmos w=1u   l=0.13u
 
-* ----------------------------------------------------------------------------
-* Wire loads
-* ----------------------------------------------------------------------------
-XCWXA  GXA  VSS cparasitic c=10f    $ gate line to the core
-XCWXF  GXF  VSS cparasitic c=10f
-XCWYA  GYA  VSS cparasitic c=10f
-XCWYF  GYF  VSS cparasitic c=10f
-
 .ends cabvor_swapdrv
