@@ -382,7 +382,7 @@ dict for {net x} $riser_x {
 # Channel tracks
 # ----------------------------------------------------------------------------
 # PMOS strips and gates come down on Metal2, and every other pin comes up
-# on Metal4. Tracks are packed by the left-edge rule.
+# on Metal4.
 foreach terminal [concat $pair_terminals $supply_terminals] {
     lassign $terminal net x kind
     if {$net ni {VDD TAIL} || ($net eq "TAIL" && $kind eq "strip" && $x > [lindex $vdd_ring 0])} {
@@ -398,34 +398,36 @@ set miller_x   [expr {$cap_left - 2.6}]
 lappend channel_pins [list OUT $out_x cap 0]
 lappend channel_pins [list MILLER $miller_x cap 0]
 
-set spans {}
 foreach channel_pin $channel_pins {
     lassign $channel_pin net x
     dict lappend pin_x $net $x
 }
-dict for {net xs} $pin_x {
-    lappend spans [list $net [lmin $xs] [lmax $xs]]
+
+# The two nets of each chopped pair get tracks of the same span, so they
+# carry about the same wiring capacitance in both chop states.
+foreach {first second} {GATE1 GATE2 DRAIN1 DRAIN2 FOOT1 FOOT2 SOURCE1 SOURCE2 INP INN} {
+    set both [concat [dict get $pin_x $first] [dict get $pin_x $second]]
+    foreach net [list $first $second] {dict lappend pin_x $net [lmin $both] [lmax $both]}
 }
-set ends {}
-foreach span [lsort -real -index 1 $spans] {
-    lassign $span net low high
-    set chosen -1
-    for {set t 0} {$t < [llength $ends]} {incr t} {
-        if {[lindex $ends $t] + 1.0 < $low} {
-            set chosen $t
-            break
-        }
-    }
-    if {$chosen < 0} {
-        set chosen [llength $ends]
-        lappend ends $high
-    } else {
-        lset ends $chosen $high
-    }
-    dict set track_y $net [expr {$channel_y + 0.3 + $chosen * $track_pitch}]
-    dict set track_span $net [list $low $high]
+
+# One track a net, from the bottom. The phase lines keep to the bottom
+# behind a bias line, and the first-stage pairs lie mirrored about TAIL
+# between two quiet bias lines, so each net of a pair has the same kind of
+# neighbour in both chop states.
+set track_order {
+    PH1 PH2 IBIAS INP INN BIASN
+    GATE1 DRAIN1 SOURCE1 FOOT1 TAIL FOOT2 SOURCE2 DRAIN2 GATE2
+    BIASD LOADG BIASP STAGE1 MILLER OUT
 }
-set channel_top [expr {$channel_y + 0.3 + ([llength $ends] - 1) * $track_pitch + 0.5}]
+if {[lsort [dict keys $pin_x]] ne [lsort $track_order]} {error "channel nets differ from the track order"}
+set t 0
+foreach net $track_order {
+    set xs [dict get $pin_x $net]
+    dict set track_y $net [expr {$channel_y + 0.3 + $t * $track_pitch}]
+    dict set track_span $net [list [lmin $xs] [lmax $xs]]
+    incr t
+}
+set channel_top [expr {$channel_y + 0.3 + ([llength $track_order] - 1) * $track_pitch + 0.5}]
 
 dict for {net span} $track_span {
     lassign $span low high
