@@ -59,6 +59,10 @@ XCWIN   VA    VSS cparasitic c=8f
 XCWVA   VA    VSS cparasitic c=10f
 XCWVR   VRAW  VSS cparasitic c=10f
 XCWIB   IBIAS VSS cparasitic c=5f
+XCWXA   GXA   VSS cparasitic c=10f
+XCWXF   GXF   VSS cparasitic c=10f
+XCWYA   GYA   VSS cparasitic c=10f
+XCWYF   GYF   VSS cparasitic c=10f
 XCWP1   PH1   VSS cparasitic c=15f
 XCWP2   PH2   VSS cparasitic c=15f
 

@@ -61,6 +61,10 @@ XCWIN   VA    VSS cparasitic c=8f
 XCWVA   VA    VSS cparasitic c=10f
 XCWVR   VRAW  VSS cparasitic c=10f
 XCWIB   IBIAS VSS cparasitic c=5f
+XCWXA   GXA   VSS cparasitic c=10f
+XCWXF   GXF   VSS cparasitic c=10f
+XCWYA   GYA   VSS cparasitic c=10f
+XCWYF   GYF   VSS cparasitic c=10f
 
 * The probe's voltage source carries the DC path, and the current source is
 * injected on the VG side. The loop gain follows from the two runs below.
