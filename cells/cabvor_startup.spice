@@ -12,18 +12,7 @@
 * and over the whole start-up. The hysteresis copy is steered rather than
 * switched, so the drop, and with it every copy current, stays put at the
 * release. The resistor is drawn as twelve bars of 200 um in series.
-XRC1  VDD     RC1    VDD          rppd         w=0.5u  l=200u   $ about 1.2 Mohm in all, the unit's drop at the copies' 0.1 uA
-XRC2  RC1     RC2    VDD          rppd         w=0.5u  l=200u   $ as XRC1
-XRC3  RC2     RC3    VDD          rppd         w=0.5u  l=200u   $ as XRC1
-XRC4  RC3     RC4    VDD          rppd         w=0.5u  l=200u   $ as XRC1
-XRC5  RC4     RC5    VDD          rppd         w=0.5u  l=200u   $ as XRC1
-XRC6  RC5     RC6    VDD          rppd         w=0.5u  l=200u   $ as XRC1
-XRC7  RC6     RC7    VDD          rppd         w=0.5u  l=200u   $ as XRC1
-XRC8  RC7     RC8    VDD          rppd         w=0.5u  l=200u   $ as XRC1
-XRC9  RC8     RC9    VDD          rppd         w=0.5u  l=200u   $ as XRC1
-XRC10 RC9     RC10   VDD          rppd         w=0.5u  l=200u   $ as XRC1
-XRC11 RC10    RC11   VDD          rppd         w=0.5u  l=200u   $ as XRC1
-XRC12 RC11    CS     VDD          rppd         w=0.5u  l=200u   $ as XRC1
+XRC   VDD     CS     VDD          rppd         w=0.5u  l=2400u  $ about 1.2 Mohm, the unit's drop at the copies' 0.1 uA; drawn as twelve 200 um bars in series
 
 * replica DTMOST
 XRP1  REPMID  VG     CS      VDD  sg13_lv_pmos w=0.5u  l=7.5u   $ about 40 nA, built like the unit from two halves

@@ -770,3 +770,103 @@ startup-ramp-1ms``, same commit) stopped with "timestep too small" at
 799.4 µs, on a rising clock edge with VDD at 0.959 V, where it had stopped
 at 645.6 µs before. VREF had already reached 0.506 V during the ramp. The
 case stays in the pending list.
+
+4 Drawn blocks
+==============
+
+The notes below were met while the mirror, amplifier, filter, start-up and
+swap drivers were drawn. Each figure comes from ``make layout-BLOCK``, from
+``signoff run signoff/cabvor_BLOCK.toml`` or from the kit's KLayout DRC
+deck that it runs, on the commits that drew the blocks.
+
+4.1 Bent resistors from Magic's generator
+-----------------------------------------
+
+The kit's rppd generator in Magic 8.3.629 draws a bent resistor with
+``snake 1``, but Magic extracts it with both ends on one node and a length
+taken from its outline: 4 × 20 µm of 0.5 µm wide snake read as 164.68 µm
+long and 1 µm wide, and 2 to 8 bends of the start-up resistor read as
+about 0.77 mm with one terminal. No long resistor uses it. The amplifier,
+filter and start-up draw theirs as straight bars joined in series by
+Metal1 (13, 4 and 12 instances), and the mirror draws each 1000 µm source
+resistor as one rppd body of seven 142.39 µm fingers and U-turns in its
+own script, whose centre-line length Magic reads as 1000.01 µm, so LVS
+matches l = 1000 µm with one instance a unit.
+
+4.2 EXTBlock gaps between separate resistor cells
+-------------------------------------------------
+
+With one rppd cell a mirror unit, the EXTBlock of neighbouring cells ended
+0.08 µm apart and gave 117 EXTB.b and 46 EXTB.c markers. All 24 source
+resistors are now one cell, so pSD and SalBlock merge as in a bar array.
+The U-turns' salicide block then reached 0.2 µm past the body while the
+contact ends did not, which left 94 notches of 0.1 µm (EXTB.b). The two
+contact fingers now reach 0.2 µm past the turns too.
+
+4.3 Minimum metal areas
+-----------------------
+
+Short pads broke the minimum area rules in four blocks: a Metal3 drain
+track that served a single mirror unit (0.09 µm² against 0.144 µm², met
+only in the copy with the bias-line fault), the 0.3 µm amplifier sinks
+(M1.d), the rppd generator's via pads at series links (16 × M2.d), and the
+narrow drain pads, bar-end pads and a via3 drop of the filter and start-up.
+Each pad is now drawn to the minimum area, a single-unit track is 0.8 µm
+long, and series links carry no generator via.
+
+4.4 Gate contacts on 0.15 µm filter switches
+--------------------------------------------
+
+The generator's gate contact on a 0.15 µm finger sat 0.12 µm from the
+widened drain pads (M1.b). The filter switches are drawn without the
+generator's contacts and take their own poly contact further from the
+channel.
+
+4.5 Labels that Magic moved off their metal
+-------------------------------------------
+
+Magic moved several port labels onto a contact or into empty space: the
+mirror's VDD onto the ring's contact, the filter's OUT (its pad belonged
+to the resistor subcell) and VSS onto a tap contact. The labels now sit on
+plain metal of the top cell. In the amplifier Magic still reports labels
+moved onto via cuts of their own metal, which LVS and the traced
+centroids read as the right nets.
+
+4.6 A Tcl error that Magic did not report
+-----------------------------------------
+
+The filter's switch-length fault asked for a 3 µm switch for which the
+script had made no cell. Magic stopped at the Tcl error with exit code 0,
+so make failed only at the next step (scripts/gds_post.py). A loop
+variable named ``output`` also overwrote the GDS path once. The script
+now makes a cell for every length in its switch table, and the variable
+was renamed.
+
+4.7 Channel coupling in the amplifier
+-------------------------------------
+
+Left-edge packing of the amplifier's Metal3 channel put DRAIN1 beside PH2
+(8.8 fF) and gave FOOT1 and FOOT2 13.5 fF and 6.4 fF, found by reading the
+extracted netlist. Every amplifier net now has one track in a fixed order,
+mirrored about TAIL with equal spans for each pair, so the pair nets see
+14.5 fF against 13.1 fF (gates), 18.5 fF against 15.8 fF (drains) and
+11.2 fF on both feet. It cost about 730 µm² and raised the phase margin by
+about 0.3°.
+
+4.8 Well and tap spacing of the swap drivers
+--------------------------------------------
+
+The swap drivers' n-tap rail came 0.13 µm from the well edge (NW.e) and
+their first stage had too little Metal2 on its narrow strips (M2.d). The
+rail is inset by 0.3 µm and the Metal2 extended away from the gate band.
+
+4.9 Traced centroids that read kit pin labels
+---------------------------------------------
+
+The first version of ``scripts/layout_match.py`` could not find the
+filter's capacitors. In the kit's extraction the inverters' own pin labels
+join the port names (the S1 gate net reads ``A|S1``), the S1-gated
+inverter put VSS among the tracked nodes, and KLayout places a MIM plate
+by its corner, so two exactly mirrored plates read 16 µm apart. The script
+now names a net by its port label, finds each capacitor through the
+switch between IN and the plate, and takes a plate's centre.
