@@ -73,9 +73,11 @@ save v(vref) v(vdd)
 * The run starts from zero on every node with uic, as a power-up does. The
 * operating point of the unpowered circuit is undetermined, and its
 * fallback left the filter's output resistor at an absurd internal voltage.
-* A maximum step of 10 ns: with 20 ns the slow corner stopped at a clock
-* edge with "timestep too small" on the extracted core.
-tran 5n $&tstop 0 10n uic
+* A maximum step of 5 ns: with 20 ns the slow corner stopped at a clock
+* edge with "timestep too small" on the extracted core, and with 10 ns it
+* stopped at 10.7 us, inside the bench's clock buffer, once all six
+* blocks were extracted.
+tran 5n $&tstop 0 5n uic
 write startup.raw
 rusage all
 .endc
