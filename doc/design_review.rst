@@ -277,3 +277,117 @@ of each attempt.
        catches.
      - ``signoff run signoff/cabvor_core.toml`` (DRC, LVS, faults,
        ``core_vraw``)
+
+4 Review of the drawn blocks
+============================
+
+The findings G-1 to G-4 were shown on the reference with only its core
+drawn, and H-1 to H-4 came from a reading of the plan for drawing the
+other five blocks, each checked against the project's files. The table
+gives the failing case, its severity, the fix now in the design, and the
+row or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 32 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G-1
+     - The 6 pF node A capacitor that ends the start-up relaxation at
+       ss, -20 °C sat in ``cabvor_analog``, outside every leaf, so a macro
+       assembled from the drawn leaves would lose it.
+     - high
+     - ``XCA`` is part of ``cabvor_core``, whose port VA it loads, and is
+       drawn as one 63 µm cap_cmim plate beside the core's ring, its top
+       plate on TopMetal1 reached from the VA level through a via stack.
+       LVS matches it (129 devices).
+     - rows ``startup_time``, ``startup_final``,
+       ``startup_time_sampled`` and ``startup_final_sampled`` at slow, on
+       the extracted core
+   * - G-2
+     - The datasheet named TRIM0 to TRIM5 a level trim code. They set R1,
+       the temperature-coefficient trim, and move the level only as a side
+       effect.
+     - low
+     - The datasheet, the README and the pending list name the code the
+       temperature-coefficient trim of R1.
+     - reading
+   * - G-3
+     - The model bench's transistor reference could drift from the dc
+       bench's fixture.
+     - medium
+     - Its reference deck includes the shared static fixture
+       (``benches/static.spice``), as it already did, and the output load
+       of every bench, the model's filter fit included, is now one shared
+       subcircuit (``benches/load.spice``).
+     - row ``model_match`` at every corner
+   * - G-4
+     - CI time grows with every extracted block. The ten whole-reference
+       runs of the last clean-clone run logged 1300 s to 1552 s of
+       analysis each.
+     - medium
+     - One chopped run at fast was timed alone on an idle core: 582 s of
+       CPU with the core drawn and 681 s with all six blocks drawn. The
+       start-up run at slow took 966 s of CPU with all six drawn and a
+       5 ns step. Every configuration starts at once in ``.ci/run``, and
+       the log gives the CPU time of every ngspice run, read from
+       ``/proc`` while it runs, since ngspice logs wall-clock time.
+     - the CI log's time and its CPU time of the longest bench run
+   * - H-1
+     - The mirror's and filter's planted circuit faults patched only the
+       schematics, so once both blocks had layout keys no bench would see
+       them.
+     - high
+     - Each patch edits the block's layout script as well, its fault is
+       built with ``make layout``, and both landed with the layout keys.
+     - faults ``mirror_raw_unit_on_bias`` (row ``model_raw_ratio``) and
+       ``filter_switch_length`` (row ``filter_offset``)
+   * - H-2
+     - Long resistors drawn as 21 µm units would have added about 1270
+       rppd instances, each with its own thermal node, to every transient.
+     - high
+     - Long resistors are long bars in series: 24 rppd instances in the
+       mirror (each 1000 µm source resistor one bent body drawn by the
+       script), 13 in the amplifier, 4 in the filter and 12 in the
+       start-up, against 368 in the core.
+     - the instance counts of ``signoff extract``; the CI log's time
+   * - H-3
+     - A centroid taken from the layout script's own placement list cannot
+       see a unit wired to the wrong branch, and LVS matches identical
+       units whichever net each drives.
+     - high
+     - ``scripts/layout_match.py`` extracts each GDS with the kit's
+       KLayout LVS deck in net-only mode and finds every matched group from
+       the port labels: DTMOST X against Y, R3, R2B, R2A and R1 against
+       all chains, mirror B against R3 and A against B with their source
+       resistors, the amplifier's input and load pairs, and C1 against C2.
+       The bound, a tenth of the device pitch in x and y, was set before
+       the blocks were drawn. ``make layout`` prints the figures and the
+       ``match`` bench judges them. The planted fault swaps an edge branch
+       A unit and a centre R3-branch unit in the mirror's connectivity
+       table; it passes LVS and reads 5.0 pitches.
+     - rows ``match_core_pair``, ``match_core_chains``,
+       ``match_mirror_b_r3``, ``match_mirror_a_b``, ``match_ota_input``,
+       ``match_ota_load``, ``match_filter_c``; fault
+       ``mirror_matching_swap``
+   * - H-4
+     - Averaged VREF from two operating points cannot see the filter, the
+       swap drivers or the amplifier's chopping.
+     - high
+     - The amplifier is judged on its phase margin, the filter on its
+       chopped mean and the start-up on its start-up time, each extracted;
+       the mirror and the drivers keep averaged VREF. The gap, filter and
+       open-loop start-up rows run on the extracted blocks in the main
+       configuration. The start-up's own bench holds the chop static, and
+       a start-up whose sink ``XSK`` is held off still settled there
+       (0.14 µs at tt, 15.3 µs at slow, schematic), so the chopped and
+       sampled start-up rows of the main configuration remain the test
+       that the sink fires.
+     - ``signoff/cabvor_BLOCK.toml`` for each block; rows
+       ``swap_dead_min``, ``swap_dead_max``, ``filter_offset``,
+       ``filter_periods``, ``startup_release``, ``startup_sink`` and
+       ``startup_idle`` in ``signoff/cabvor.toml``

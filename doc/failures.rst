@@ -870,3 +870,32 @@ inverter put VSS among the tracked nodes, and KLayout places a MIM plate
 by its corner, so two exactly mirrored plates read 16 µm apart. The script
 now names a net by its port label, finds each capacitor through the
 switch between IN and the plate, and takes a plate's centre.
+
+4.10 Static operating points lost with the start-up resistor in bars
+--------------------------------------------------------------------
+
+Once the start-up's 2400 µm resistor was written in the schematic as the
+twelve 200 µm bars that are drawn, the loop bench of the mirror and swap
+driver configurations and the stab bench of the amplifier configuration
+lost their operating point at tt (and the loop bench at slow): the first
+Newton run ended on a singular matrix in the start-up's copies, gmin and
+source stepping failed, and ngspice fell back to a transient operating
+point, which the benches reject. The same benches at the commit before
+the split met their rows, and putting back the single device alone mended
+them. The schematic keeps one 2400 µm device, which LVS matches to the
+twelve drawn bars since it merges resistors in series. The extracted
+start-up keeps its bars, and the dc bench of the main configuration found
+its operating point at tt with all six blocks extracted.
+
+4.11 Start-up stopped inside the bench's clock buffer
+-----------------------------------------------------
+
+With all six blocks extracted, the nominal start-up at slow stopped at
+10.72 µs, during the ramp, with "timestep too small" at an inner node of
+the bench's clock buffer, after 37 s of CPU. Two changes were each run to
+the end of the 120 µs run alone on an idle core. A clock source that
+swings with the ramped rail, as a clock from the same supply domain
+would, settled in 51.354 µs to 0.53703 V (837 s of CPU). A 5 ns maximum
+step with the clock kept at full swing, as from an always-on domain,
+settled in 51.359 µs to the same 0.53703 V (966 s of CPU). The bench
+keeps its always-on clock and takes the 5 ns step.
