@@ -62,7 +62,7 @@ layout-%:
 # one small picture of each block in doc/
 layout-picture: layout
 	for block in $(BLOCKS); do \
-	    klayout -zz -r scripts/layout_picture.py -rd gds=build/layout/$$block.gds -rd png=doc/$${block}_layout.png || exit 1; \
+	    klayout -zz -r scripts/layout_picture.py -rd gds=build/layout/$$block.gds -rd png=doc/$${block}_layout.png -rd width=1000 || exit 1; \
 	done
 
 # ----------------------------------------------------------------------------

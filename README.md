@@ -162,42 +162,91 @@ the review findings in `doc/design_review.rst`, the block bench results
 in `doc/block_benches.rst` and the phase-logic benches in
 `doc/phase_logic.rst`.
 
-## 3 Core layout
+## 3 Layout
 
-The core is drawn by `layout/cabvor_core.tcl` in Magic with the kit's own
-device generators, and `make layout` writes `build/layout/cabvor_core.gds`.
-The device row sits on the left and the resistor array on the right, as
-the picture below shows (`doc/cabvor_core_layout.png`, drawn by
-`make layout-picture`).
+Every analog block is drawn by its own script in `layout/`, in Magic with
+the kit's device generators, and `make layout` writes the GDS files into
+`build/layout/`. The script `scripts/gds_post.py` adds the EXTBlock layer
+over rppd, which Magic leaves out, and `scripts/layout_rules.py` measures
+LU.b and the wide-metal spacing. `make layout` then traces the matched
+groups of each block on its GDS (`scripts/layout_match.py`). The
+estimated wiring between blocks stays in `cabvor_analog` until the macro
+is assembled.
+
+### 3.1 Floorplans
+
+The floorplan and matching of each block are listed below.
+
+| Block | Floorplan | Matching |
+|---|---|---|
+| `cabvor_core` | device row on the left, resistor array on the right, the 6 pF node A plate left of the ring | DTMOST pair as one common-centroid cell (dummy X X Y Y Y Y X X dummy) in an n-well ring; X switches mirrored onto Y switches; 1 µm by 21 µm rppd units in two rows, the lower row turned by 180°, two dummies at each end |
+| `cabvor_mirror` | one row of 24 columns at a 10.36 µm pitch, each column a drain half, the VG bar, a source half and the bent source resistor above it | order D, A×8, O, B, R, R, B, O, A×8, D, so branch B, the R3 branch, the OTA bias and branch A all share the array centre; drains chosen by a connectivity table; dummy units at both ends; one n-well with an N+ ring at VDD |
+| `cabvor_ota` | resistor bars at the bottom, NMOS row, a Metal3 channel of one track a net, PMOS row, the 44 µm Miller plate at the right | input pair as dummy A B B A dummy in its own n-well on TAIL inside a p+ guard ring; load pair as A B B A with the cascodes and sinks beside it; choppers and switches mirrored; the pair nets on mirrored tracks of equal span |
+| `cabvor_filter` | C1, the hold capacitor and C2 in one row, the switches and dummies below, the output resistor as four bars at the bottom | C1 and C2 mirror images about the block's axis, each with the ring outside and the hold capacitor inside; each switch beside its dummy on the node they share |
+| `cabvor_startup` | one device row with Metal3 channels above and below, the 2400 µm resistor as twelve bars at the top | the eight mirror-unit copies as two equal cells side by side; comparator pair, hysteresis switch and replica each in a well of their own net |
+| `cabvor_swapdrv` | four equal tiles at a 3.6 µm pitch, GXA and GYF on PH1, GYA and GXF on PH2 | the four paths drawn alike, each input line over both tiles of its phase |
+
+### 3.2 Figures
+
+The figures below come from `signoff run signoff/cabvor_BLOCK.toml` on
+each block, which runs the kit's KLayout DRC deck, LVS in netgen and a
+capacitance-only extraction, and from the two scripts that `make layout`
+runs. They are from the extracted layouts of the run named in section 2.
+
+| Block | Size | Area | Wiring | rppd instances | LU.b, worst | DRC | LVS |
+|---|---|---|---|---|---|---|---|
+| `cabvor_core` | 407.9 µm × 78.9 µm | 32 189 µm² | 2 854 fF | 368 | 5.30 µm | no error | match, 129 devices |
+| `cabvor_mirror` | 253.4 µm × 171.4 µm | 43 431 µm² | 3 621 fF | 24 | no N+ outside a well | no error | match |
+| `cabvor_ota` | 203.9 µm × 60.4 µm | 12 316 µm² | 631 fF | 13 | 6.79 µm | no error | match |
+| `cabvor_filter` | 106.4 µm × 53.9 µm | 5 731 µm² | 116 fF | 4 | 6.89 µm | no error | match, 23 devices |
+| `cabvor_startup` | 208.3 µm × 32.8 µm | 6 837 µm² | 415 fF | 12 | 8.65 µm | no error | match, 37 devices |
+| `cabvor_swapdrv` | 15.2 µm × 8.0 µm | 121 µm² | 16 fF | 0 | 1.68 µm | no error | match |
+
+The LU.b limit is 20 µm. Every wide-metal spacing is met.
+
+### 3.3 Matching traced on the GDS
+
+The kit's mismatch has no position term, so no simulated row sees a unit
+drawn out of its centroid, and a centroid taken from a script's own
+placement list cannot see a unit wired to the wrong branch.
+`scripts/layout_match.py` therefore extracts each GDS with the kit's
+KLayout LVS deck in net-only mode and finds every matched group from the
+port labels and the connectivity alone. Each figure is the larger of the x
+and y offsets between two centroids, in units of the smallest spacing of
+like devices in that direction. The bound of a tenth of that pitch was
+fixed before the blocks were drawn, and the `match` bench of
+`signoff/cabvor.toml` judges it.
+
+| Row | Groups | Figure |
+|---|---|---|
+| `match_core_pair` | DTMOST X fingers against Y fingers | 0.000 |
+| `match_core_chains` | R3, R2B, R2A and the R1 network each against all four | 0.044 (R2A, whose odd unit sits half a row off) |
+| `match_mirror_b_r3` | branch B units against R3-branch units, transistors and resistors apart | 0.000 |
+| `match_mirror_a_b` | branch A units against branch B units, transistors and resistors apart | 0.000 |
+| `match_ota_input` | the input device driven from INP against the one from INN | 0.000 |
+| `match_ota_load` | the load below each cascode | 0.000 |
+| `match_filter_c` | midpoint of C1 and C2 off the block axis, and their difference in height | 0.000 |
+
+The planted fault `mirror_matching_swap` wires the branch A unit next to
+the left dummy to IRAW and an R3-branch unit beside the centre to IA. LVS
+still matches and no simulated row moves, while `match_mirror_b_r3` reads
+5.0 pitches.
+
+### 3.4 Pictures
+
+`make layout-picture` draws one picture of each block into `doc/`.
 
 ![Core layout](doc/cabvor_core_layout.png)
 
-The matching that the layout provides is listed below.
+![Mirror layout](doc/cabvor_mirror_layout.png)
 
-| Part | Matching |
-|---|---|
-| DTMOST pair | one common-centroid cell, four 5 µm fingers each in the order dummy X X Y Y Y Y X X dummy, inside an n-well ring |
-| Swap switches | X switches mirrored onto Y switches about the pair, in one row with the trim switches |
-| R2A, R2B, R3 and R1 with its trim segments | 1 µm by 21 µm rppd units in two rows, the lower row turned by 180°, every chain spread over both rows with its centroid within 0.33 columns of the array centre, two dummies at each end |
-| Substrate | a guard ring round the device row, a ring round the whole core and a tie rail between the two resistor rows |
+![Amplifier layout](doc/cabvor_ota_layout.png)
 
-The single unit of the first trim segment cannot be centred and sits half
-a row off. The kit's mismatch has no position term, so the simulated rows
-do not see how well the layout matches, and the matching rests on the
-drawing above.
+![Filter layout](doc/cabvor_filter_layout.png)
 
-The figures below come from `signoff run signoff/cabvor_core.toml` and
-from the rule script `scripts/layout_rules.py`, which `make layout` runs on
-the GDS.
+![Start-up layout](doc/cabvor_startup_layout.png)
 
-| Figure | Value |
-|---|---|
-| Area | 26 742 µm² |
-| Extracted wiring capacitance | 2 839 fF |
-| KLayout DRC (the kit's deck) | no error |
-| LVS (netgen) | match |
-| LU.b, largest distance from N+ outside a well to a substrate tie | 5.3 µm, limit 20 µm |
-| Wide-metal spacing | no line on Metal1 to Metal4 is wider than the rule's threshold, and Metal5 and TopMetal2 are not drawn |
+![Swap driver layout](doc/cabvor_swapdrv_layout.png)
 
 ## 4 Tools
 
@@ -238,8 +287,8 @@ The other targets are listed below.
 | `make model-mc`, `make model-trim` | fits of ten sampled dies, and the best trim code of 1000 dies drawn from their spread in the model |
 | `make trim` | the 64-code search over five temperatures by the box method |
 | `make blocks` | switch, filter and open-loop start-up benches of the design review |
-| `make layout` | draws the reference core into `build/layout/` and measures LU.b and the wide-metal spacing |
-| `make layout-picture` | redraws `doc/cabvor_core_layout.png` from the core layout |
+| `make layout` | draws the six analog blocks into `build/layout/`, measures LU.b and the wide-metal spacing, and prints the traced centroids |
+| `make layout-picture` | redraws the picture of each block in `doc/` |
 | `make split` | sigma of averaged VREF by contributing block, 40 samples at typical, schematic |
 | `make crossings` | the shortest block benches at the crossings of process, supply, temperature and passives |
 | `make startup-cases` | start-up at tt with RST_N released at 80 µs and with the clock started at 80 µs (nominal and two sampled dies), and with a 1 ms ramp (nominal die) |
@@ -256,7 +305,7 @@ core layout, runs `make test`, then `signoff run` on each configuration in
 | Path | Contents |
 |---|---|
 | `cells/` | one SPICE subcircuit a block, and the levels `cabvor_analog` and `cabvor` |
-| `layout/` | Magic script that draws the reference core |
+| `layout/` | Magic scripts, one a drawn block |
 | `rtl/` | phase generator |
 | `model/` | real-number SystemVerilog model of the reference and its testbench |
 | `flow/` | settings, constraints and hook scripts of the stock flow of the phase logic |
