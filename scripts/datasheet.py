@@ -9,6 +9,7 @@ or file that a section needs and that is missing is an error."""
 
 import argparse
 import csv
+import json
 import re
 import sys
 import tomllib
@@ -102,6 +103,29 @@ def table_columns(path):
     if not rows:
         raise DatasheetError(f"{path}: no numeric rows")
     return list(zip(*rows))
+
+
+BLOCKS = ("cabvor_core", "cabvor_mirror", "cabvor_ota", "cabvor_filter", "cabvor_startup", "cabvor_swapdrv")
+
+
+def read_block(folder):
+    """Area, wiring, locked row and verdict of a block's own run."""
+    report = json.loads(need(Path(folder) / "report.json").read_text())
+    name = Path(folder).name
+    figures = report.get("figures", {})
+    if f"{name}.area_um2" not in figures or f"{name}.wiring_fF" not in figures:
+        raise DatasheetError(f"{folder}: report.json has no area or wiring figure")
+    values = read_values(folder)
+    if len(values) != 1:
+        raise DatasheetError(f"{folder}: one locked row expected, found {sorted(values)}")
+    row, found = next(iter(values.items()))
+    return {
+        "area": figures[f"{name}.area_um2"],
+        "wiring": figures[f"{name}.wiring_fF"],
+        "row": row,
+        "values": {where: f"{number(value)} {unit}".strip() for where, value, unit in found},
+        "verdict": report.get("verdict", "none"),
+    }
 
 
 # ----------------------------------------------------------------------------
@@ -298,12 +322,12 @@ def main(argv=None):
             raise DatasheetError("every run needs its name (--run, --mc and --noise)")
 
     root = Path(args.signoff)
-    run, core = need(root / "cabvor"), need(root / "cabvor_core")
+    run = need(root / "cabvor")
     plots = Path(args.plots)
     plots.mkdir(parents=True, exist_ok=True)
     rows = read_rows("signoff/cabvor.limits.toml", "signoff/cabvor.toml")
     values, status = read_values(run), read_status(run)
-    core_values = read_values(core)
+    blocks = {block: read_block(root / block) for block in BLOCKS}
 
     codes = plot_temperature(run, plots)
     plot_supply(run, plots)
@@ -320,8 +344,8 @@ def main(argv=None):
         noise_shares[corner] = {block: printed(folder / "post.log", f"share_{block}_pct")
                                 for block in ("ota", "core", "mirror")}
 
-    source = (f"the {args.run}, in which every bench simulates the core from its extracted layout "
-              "(capacitance only) and the other blocks from their schematics")
+    source = (f"the {args.run}, in which every bench simulates the six analog blocks from their "
+              "extracted layouts (capacitance only) and the phase logic as its synthesised netlist")
     pictures = Path("plots") if plots.parent == Path(args.out).parent else plots
     binding = [name for name in ("vref_main_tt", "vref_main", "vref_sigma", "tc_trimmed", "psr_dc",
                                  "chop_mean", "chop_ripple", "supply_current", "startup_time",
@@ -360,8 +384,8 @@ def main(argv=None):
         "The rows of the specification are given below at the three sign-off corners "
         f"({', '.join(f'{c}: {t}' for c, t in CORNER_TEXT.items())}). Averaged VREF is the mean of the "
         "DC solutions in the two static chop states. The status is the one that signoff gave. It says "
-        "'on the schematic' whenever any block of a bench is simulated from its schematic, and here "
-        "every block but the core is.",
+        "'on the schematic' whenever any cell of a bench is simulated from its schematic, which here "
+        "holds only for the kit cells of the benches and of the synthesised phase logic.",
         "",
         rows_table(rows, values, status, binding),
         "",
@@ -372,7 +396,8 @@ def main(argv=None):
         "## 3 Mismatch",
         "",
         "At nominal the two chop states are equal, so the chop, trim and start-up rows are repeated on "
-        "fixed-seed mismatch dies of the extracted core, each of which must hold. The table gives every die.",
+        "fixed-seed mismatch dies of the six extracted blocks, each of which must hold. The table gives "
+        "every die.",
         "",
         sampled_table(rows, values, status, sampled),
         "",
@@ -453,13 +478,22 @@ def main(argv=None):
         "",
         "## 10 Layout",
         "",
-        "The core is drawn in Magic. Its averaged VRAW in its loop, from the extracted layout with the "
-        "mirror and amplifier as schematics, is "
-        + ", ".join(f"{number(value)} V at {where}" for where, value, _ in core_values.get("core_vraw", []))
-        + ".",
+        "Every analog block is drawn in Magic with the kit's device generators. The table gives each "
+        "block's area and extracted wiring capacitance and its own locked row on the extracted layout, "
+        f"from the block's configuration in the {args.run}.",
         "",
-        "![Core layout](cabvor_core_layout.png)",
+        table(["Block", "Area", "Wiring", "Row", "tt", "slow", "fast", "Verdict"],
+              [[block, f"{number(data['area'])} µm²", f"{number(data['wiring'])} fF", data["row"]]
+               + [data["values"].get(corner, "") for corner in CORNERS] + [data["verdict"]]
+               for block, data in blocks.items()]),
         "",
+        "The centroids of the matched groups are traced on each GDS from its port labels. Each figure is "
+        "the larger of the x and y offsets between two groups, in units of the device pitch, from the "
+        "same run.",
+        "",
+        rows_table(rows, values, status, [name for name in rows if name.startswith("match_")]),
+        "",
+        *[f"![{block} layout]({block}_layout.png)\n" for block in BLOCKS],
         "## 11 Open items",
         "",
         "Every row above that is not met, and every part not built yet, stands in the pending list, "

@@ -45,3 +45,19 @@ def test_printed_value_must_be_there(tmp_path):
     assert datasheet.printed(log, "trim_code") == 34
     with pytest.raises(datasheet.DatasheetError, match="tc_ppm"):
         datasheet.printed(log, "tc_ppm")
+
+
+def test_block_run_gives_area_wiring_and_its_row(tmp_path):
+    folder = tmp_path / "cabvor_filter"
+    (folder / "spec").mkdir(parents=True)
+    (folder / "report.json").write_text(
+        '{"verdict": "PASS", "figures": {"cabvor_filter.area_um2": 5730.7, "cabvor_filter.wiring_fF": 115.8}}')
+    (folder / "spec" / "values.csv").write_text(
+        "row,where,value,unit,netlist\nfilter_mean,tt,0.0597,mV,layout\nfilter_mean,fast,0.0751,mV,layout\n")
+    block = datasheet.read_block(folder)
+    assert block["row"] == "filter_mean"
+    assert block["values"] == {"tt": "0.0597 mV", "fast": "0.0751 mV"}
+    assert block["verdict"] == "PASS"
+    (folder / "report.json").write_text('{"verdict": "PASS", "figures": {}}')
+    with pytest.raises(datasheet.DatasheetError, match="area"):
+        datasheet.read_block(folder)
