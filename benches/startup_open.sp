@@ -40,6 +40,9 @@ XSTART  VDDS  VSS    VGST VB cabvor_startup
 * resistor chains at the slow corner. A 1 Tohm shunt on every node carries
 * the sweep through the point where the DTMOSTs begin to conduct. It draws
 * about 0.5 pA a node, far below the microamperes that the sweep measures.
+* With every block extracted one point of the sweep at slow ran out of the
+* default 50 Newton iterations and fell back to a transient operating
+* point, so each point gets 500.
 .options reltol=1e-4 method=gear klu rshunt=1e12 itl1=2000 itl2=500
 
 * Hints for the dead core at the first point (VG at VDD, sink on), and a

@@ -899,3 +899,16 @@ would, settled in 51.354 µs to 0.53703 V (837 s of CPU). A 5 ns maximum
 step with the clock kept at full swing, as from an always-on domain,
 settled in 51.359 µs to the same 0.53703 V (966 s of CPU). The bench
 keeps its always-on clock and takes the 5 ns step.
+
+4.12 Open-loop start-up sweep point without a DC solution
+---------------------------------------------------------
+
+In the first CI run with all six blocks extracted, the open-loop start-up
+sweep at slow (``startup_open``) took a transient operating point at one
+point of its VG sweep, after the first Newton run there ended on a
+singular matrix in an rppd of the extracted core and gmin and source
+stepping failed, so its three rows gave no value. Every other row of the
+run was met. With 500 Newton iterations a point instead of the default
+50 the sweep solved every point at slow, with a release fraction of 0.849,
+a sink ratio of 38.0 and 0.144 µA after release, and the rows held at tt
+and fast too (``signoff sim ... startup_open``).
