@@ -5,7 +5,7 @@
 """ngspice reports its analysis time on the wall clock, which under shared
 cores is not its CPU time. This script polls /proc for ngspice processes
 and keeps the user and system time that each one had used when last seen,
-with its working folder, in a JSON file. With --report it prints the runs
+with its working folder and the time it was first seen, in a JSON file. With --report it prints the runs
 with the most CPU time. A run that ends between two polls loses at most
 one poll interval of its time."""
 
@@ -38,10 +38,12 @@ def ngspice_runs():
 
 def watch(path, interval):
     seen = {}
+    started = time.time()
     while True:
         for pid, (seconds, folder) in ngspice_runs().items():
             key = f"{pid} {folder}"
-            seen[key] = max(seconds, seen.get(key, 0.0))
+            first = seen.get(key, [0.0, time.time() - started])[1]
+            seen[key] = [max(seconds, seen.get(key, [0.0])[0]), first]
         temporary = path.with_suffix(".tmp")
         temporary.write_text(json.dumps(seen))
         temporary.replace(path)
@@ -57,11 +59,12 @@ def report(path, count):
         print("cpu_watch: no ngspice run was seen", file=sys.stderr)
         return 1
     root = str(Path.cwd()) + "/"
-    ranked = sorted(((seconds, key.split(" ", 1)[1]) for key, seconds in seen.items()), reverse=True)
+    ranked = sorted(((seconds, first, key.split(" ", 1)[1]) for key, (seconds, first) in seen.items()),
+                    reverse=True)
     print(f"{len(seen)} ngspice runs seen")
-    for seconds, folder in ranked[:count]:
-        print(f"{seconds:8.1f} s of CPU  {folder.replace(root, '')}")
-    seconds, folder = ranked[0]
+    for seconds, first, folder in ranked[:count]:
+        print(f"{seconds:8.1f} s of CPU, seen from {first:6.0f} s  {folder.replace(root, '')}")
+    seconds, first, folder = ranked[0]
     print(f"longest bench run by CPU time: {folder.replace(root, '')}, {seconds:.1f} s")
     return 0
 

@@ -13,7 +13,7 @@ import cpu_watch  # noqa: E402
 
 def test_the_longest_run_is_named(tmp_path, capsys):
     path = tmp_path / "seen.json"
-    path.write_text(json.dumps({"11 /x/spec/tran/fast": 1500.0, "12 /x/spec/dc/tt": 12.5}))
+    path.write_text(json.dumps({"11 /x/spec/tran/fast": [1500.0, 40.0], "12 /x/spec/dc/tt": [12.5, 5.0]}))
     assert cpu_watch.report(path, 5) == 0
     assert "longest bench run by CPU time: /x/spec/tran/fast, 1500.0 s" in capsys.readouterr().out
 
