@@ -41,15 +41,22 @@ flow:
 # ----------------------------------------------------------------------------
 # Magic draws each block from its script in layout/, the EXTBlock layer is
 # added afterwards, and the project's own rule script measures LU.b and the
-# wide-metal spacing. layout-NAME draws one block. The centroids of the
-# matched groups are then traced on the GDS and printed; the match bench of
-# signoff/cabvor.toml judges them.
+# wide-metal spacing. layout-NAME draws one block. Magic's extraction of
+# each block with series resistor units is then written again with every
+# series chain as one device, which the whole-reference benches simulate.
+# The centroids of the matched groups are traced on the GDS and printed;
+# the match bench of signoff/cabvor.toml judges them.
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 MAGICRC        := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 BLOCKS         := $(patsubst layout/%.tcl,%,$(wildcard layout/cabvor_*.tcl))
 MATCHED        := cabvor_core cabvor_mirror cabvor_ota cabvor_filter
+MERGED         := cabvor_core cabvor_ota cabvor_startup cabvor_filter
 
 layout: $(addprefix layout-,$(BLOCKS))
+	for block in $(filter $(MERGED),$(BLOCKS)); do \
+	    $(SIGNOFF) extract signoff/$$block.toml $$block || exit 1; \
+	    $(PYTHON) scripts/merge_series.py build/extracted/$$block.spice build/merged/$$block.spice || exit 1; \
+	done
 	$(PYTHON) scripts/layout_match.py $(filter $(MATCHED),$(BLOCKS))
 
 layout-%:

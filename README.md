@@ -146,13 +146,16 @@ a machine that was not idle. ngspice logs its analysis time on the wall
 clock, which under shared cores is longer than the CPU time (1449 s for
 the start-up at slow, the longest).
 
-The project plants four faults, each a patch in `tests/faults/` that
-signoff applies to a copy, and every one was caught in the CI run.
+The project plants five faults, each a patch in `tests/faults/` that
+signoff applies to a copy. A fault in a drawn block patches its layout
+script as well as its schematic and is built with `make layout`, since every
+bench simulates the extracted layout.
 
 | Fault | Slip | Caught by |
 |---|---|---|
-| `mirror_raw_unit_on_bias` | one R3-branch mirror unit drains into the amplifier's bias line | row `model_raw_ratio`, the mirror ratio that the model bench fits (0.5 against 0.995 to 1.005) |
-| `filter_switch_length` | the filter's tracking switches drawn 3 µm long instead of 0.3 µm | row `filter_offset` at fast |
+| `mirror_raw_unit_on_bias` | one R3-branch mirror unit drains into the amplifier's bias line, in the schematic and the layout | row `model_raw_ratio`, the mirror ratio that the model bench fits (0.5 against 0.995 to 1.005) |
+| `filter_switch_length` | the filter's tracking switches drawn 3 µm long instead of 0.3 µm, in the schematic and the layout | row `filter_offset` at fast (-0.65 mV against ±0.3 mV on the extracted filter) |
+| `mirror_matching_swap` | an edge branch A unit and a centre R3-branch unit trade drains in the mirror's connectivity table, layout only | row `match_mirror_b_r3` (5.0 pitches against 0.1); LVS still matches |
 | `s2_in_state_1` | S2 decoded from count 0, so it rises with S1 | row `logic_bench` |
 | `foot_switch_on_x_anode` (core) | the Y foot switch drawn onto the X anode | LVS of `signoff/cabvor_core.toml` |
 
@@ -259,7 +262,7 @@ in `signoff/pending`, which CI prints at the end of its log.
 Besides `signoff`, the build uses ngspice with the kit's OSDI models, Yosys
 with its built-in `read_slang`, Icarus Verilog, Verilator (for the model), OpenSTA (`sta`, for the cell
 delays of the phase-logic benches), GNU make and Python 3 with pytest and
-matplotlib. The core layout needs Magic and KLayout, whose Python module is taken
+matplotlib. The layouts need Magic and KLayout, whose Python module is taken
 from the interpreter named by `$PYTHON_EXE`. The flow of the phase logic needs
 OpenROAD and OpenROAD-flow-scripts under `$FLOW_HOME`. The kit is found under
 `$PDK_ROOT` (`ihp-sg13g2`).
@@ -297,8 +300,10 @@ The other targets are listed below.
 | `make signoff` | `signoff run` on the whole configuration |
 
 CI runs `.ci/run`, which installs what it needs, builds the logic and the
-core layout, runs `make test`, then `signoff run` on each configuration in
-`signoff/`.
+layout of every block, runs `make test`, then starts `signoff run` on every
+configuration in `signoff/` at once. It logs the analysis time of each bench
+and the CPU time of each ngspice run, read from `/proc` while the run lasts,
+since ngspice logs wall-clock time.
 
 ## 6 Layout of the repository
 
