@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 CONFIG  := signoff/cabvor.toml
 PHASE   := build/phase/cabvor_phase.spice
 
-.PHONY: all logic logic-bench reset-test flow layout layout-picture sim mc split trim blocks crossings \
+.PHONY: all logic logic-bench reset-test flow layout merged layout-picture sim mc split trim blocks crossings \
         startup-cases startup-ramp-1ms startup-reset-late startup-clock-late noise datasheet model model-mc model-trim \
         test signoff clean
 
@@ -41,11 +41,11 @@ flow:
 # ----------------------------------------------------------------------------
 # Magic draws each block from its script in layout/, the EXTBlock layer is
 # added afterwards, and the project's own rule script measures LU.b and the
-# wide-metal spacing. layout-NAME draws one block. Magic's extraction of
-# each block with series resistor units is then written again with every
-# series chain as one device, which the whole-reference benches simulate.
-# The centroids of the matched groups are traced on the GDS and printed;
-# the match bench of signoff/cabvor.toml judges them.
+# wide-metal spacing. layout-NAME draws one block. The centroids of the
+# matched groups are then traced on the GDS and printed; the match bench of
+# signoff/cabvor.toml judges them. make merged writes Magic's extraction of
+# each block with series resistor units again with every series chain as
+# one device, which the whole-reference benches simulate.
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 MAGICRC        := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 BLOCKS         := $(patsubst layout/%.tcl,%,$(wildcard layout/cabvor_*.tcl))
@@ -53,11 +53,15 @@ MATCHED        := cabvor_core cabvor_mirror cabvor_ota cabvor_filter
 MERGED         := cabvor_core cabvor_ota cabvor_startup cabvor_filter
 
 layout: $(addprefix layout-,$(BLOCKS))
+	$(PYTHON) scripts/layout_match.py $(filter $(MATCHED),$(BLOCKS))
+
+# signoff extract matches each layout to its schematic before it writes the
+# netlist, so a layout fault that LVS must catch is built with make layout.
+merged: layout
 	for block in $(filter $(MERGED),$(BLOCKS)); do \
 	    $(SIGNOFF) extract signoff/$$block.toml $$block || exit 1; \
 	    $(PYTHON) scripts/merge_series.py build/extracted/$$block.spice build/merged/$$block.spice || exit 1; \
 	done
-	$(PYTHON) scripts/layout_match.py $(filter $(MATCHED),$(BLOCKS))
 
 layout-%:
 	@test -n "$(KLAYOUT_PYTHON)" || { echo "make: PYTHON_EXE names no Python with klayout" >&2; exit 1; }
@@ -75,22 +79,22 @@ layout-picture: layout
 # ----------------------------------------------------------------------------
 # Simulation
 # ----------------------------------------------------------------------------
-sim: logic layout
+sim: logic merged
 	$(SIGNOFF) sim $(CONFIG) dc --corner tt
 	$(SIGNOFF) sim $(CONFIG) tran --corner tt
 
 # 300 sampled dies at tt and at slow, each in its own folder
-mc: logic layout
+mc: logic merged
 	$(SIGNOFF) sim $(CONFIG) dc --corner tt --samples 300 --out build/signoff/mc_tt
 	$(SIGNOFF) sim $(CONFIG) dc --corner slow --samples 300 --out build/signoff/mc_slow
 
 split: logic
 	$(PYTHON) scripts/mismatch_split.py --samples 40 --corner tt
 
-trim: logic layout
+trim: logic merged
 	$(SIGNOFF) sim $(CONFIG) trim --corner tt
 
-blocks: logic layout
+blocks: logic merged
 	$(SIGNOFF) sim $(CONFIG) switch --corner slow
 	$(SIGNOFF) sim $(CONFIG) switch --corner fast
 	$(SIGNOFF) sim $(CONFIG) filter --corner slow
@@ -103,7 +107,7 @@ blocks: logic layout
 # and passive ranges
 CROSSINGS := slow_hot,fast_cold_low,fast_hot_low,slow_fast_passives,fast_slow_passives
 
-crossings: logic layout
+crossings: logic merged
 	$(SIGNOFF) sim benches/crossings.toml switch filter startup_open stab dc --corner $(CROSSINGS) --samples 0 --out build/signoff/crossings
 
 # Start-up cases too long for CI, at tt on the nominal die and the two
@@ -116,17 +120,17 @@ startup-cases: startup-ramp-1ms startup-reset-late startup-clock-late
 
 # The 1 ms ramp runs about three hours of CPU, past the bench's CI time-out,
 # so it runs on the nominal die only with the time-outs of benches/long.toml.
-startup-ramp-1ms: logic layout
+startup-ramp-1ms: logic merged
 	$(SIGNOFF) sim benches/long.toml startup --corner tt --samples 0 --at tramp=1m --out build/signoff/startup_ramp_1ms
 
-startup-reset-late: logic layout
+startup-reset-late: logic merged
 	$(SIGNOFF) sim $(CONFIG) startup --corner tt --samples 2 --at trst=80u --out build/signoff/startup_reset_late
 
-startup-clock-late: logic layout
+startup-clock-late: logic merged
 	$(SIGNOFF) sim $(CONFIG) startup --corner tt --samples 2 --at tclk=80u --out build/signoff/startup_clock_late
 
 # Output noise estimate in each static chop state, outside CI
-noise: logic layout
+noise: logic merged
 	$(SIGNOFF) sim benches/noise.toml noise --corner tt,slow,fast --samples 0 --out build/signoff/noise
 
 # Datasheet from the folders under build/signoff, each named by its run:
@@ -142,11 +146,11 @@ datasheet:
 MODEL_TT := build/signoff/model_tt
 MODEL_MC := build/signoff/model_mc
 
-model: logic layout
+model: logic merged
 	$(SIGNOFF) sim $(CONFIG) model --corner tt -j 1 --out $(MODEL_TT)
 
 # Fits of ten sampled dies, for the spread of the drawn parameters
-model-mc: logic layout
+model-mc: logic merged
 	$(SIGNOFF) sim $(CONFIG) model --corner tt --samples 10 -j 2 --out $(MODEL_MC)
 
 # Best trim code of 1000 dies drawn from that spread, in the model
@@ -156,7 +160,7 @@ model-trim: model model-mc
 	    --samples $(MODEL_MC)/spec/model --draws 1000 --seed 1 --out build/model_trim \
 	    | tee build/model_trim/record.txt
 
-signoff: logic layout
+signoff: logic merged
 	$(SIGNOFF) run $(CONFIG)
 
 # ----------------------------------------------------------------------------
