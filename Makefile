@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 CONFIG  := signoff/cabvor.toml
 PHASE   := build/phase/cabvor_phase.spice
 
-.PHONY: all logic logic-bench reset-test flow layout merged layout-picture sim mc split trim blocks crossings \
+.PHONY: all logic logic-bench reset-test flow layout layout-picture sim mc split trim blocks crossings \
         startup-cases startup-ramp-1ms startup-reset-late startup-clock-late noise datasheet model model-mc model-trim \
         test signoff clean
 
@@ -43,25 +43,14 @@ flow:
 # added afterwards, and the project's own rule script measures LU.b and the
 # wide-metal spacing. layout-NAME draws one block. The centroids of the
 # matched groups are then traced on the GDS and printed; the match bench of
-# signoff/cabvor.toml judges them. make merged writes Magic's extraction of
-# each block with series resistor units again with every series chain as
-# one device, which the whole-reference benches simulate.
+# signoff/cabvor.toml judges them.
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 MAGICRC        := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 BLOCKS         := $(patsubst layout/%.tcl,%,$(wildcard layout/cabvor_*.tcl))
 MATCHED        := cabvor_core cabvor_mirror cabvor_ota cabvor_filter
-MERGED         := cabvor_core cabvor_ota cabvor_startup cabvor_filter
 
 layout: $(addprefix layout-,$(BLOCKS))
 	$(PYTHON) scripts/layout_match.py $(filter $(MATCHED),$(BLOCKS))
-
-# signoff extract matches each layout to its schematic before it writes the
-# netlist, so a layout fault that LVS must catch is built with make layout.
-merged: layout
-	for block in $(filter $(MERGED),$(BLOCKS)); do \
-	    $(SIGNOFF) extract signoff/$$block.toml $$block || exit 1; \
-	    $(PYTHON) scripts/merge_series.py build/extracted/$$block.spice build/merged/$$block.spice || exit 1; \
-	done
 
 layout-%:
 	@test -n "$(KLAYOUT_PYTHON)" || { echo "make: PYTHON_EXE names no Python with klayout" >&2; exit 1; }
@@ -79,22 +68,22 @@ layout-picture: layout
 # ----------------------------------------------------------------------------
 # Simulation
 # ----------------------------------------------------------------------------
-sim: logic merged
+sim: logic layout
 	$(SIGNOFF) sim $(CONFIG) dc --corner tt
 	$(SIGNOFF) sim $(CONFIG) tran --corner tt
 
 # 300 sampled dies at tt and at slow, each in its own folder
-mc: logic merged
+mc: logic layout
 	$(SIGNOFF) sim $(CONFIG) dc --corner tt --samples 300 --out build/signoff/mc_tt
 	$(SIGNOFF) sim $(CONFIG) dc --corner slow --samples 300 --out build/signoff/mc_slow
 
 split: logic
 	$(PYTHON) scripts/mismatch_split.py --samples 40 --corner tt
 
-trim: logic merged
+trim: logic layout
 	$(SIGNOFF) sim $(CONFIG) trim --corner tt
 
-blocks: logic merged
+blocks: logic layout
 	$(SIGNOFF) sim $(CONFIG) switch --corner slow
 	$(SIGNOFF) sim $(CONFIG) switch --corner fast
 	$(SIGNOFF) sim $(CONFIG) filter --corner slow
@@ -107,7 +96,7 @@ blocks: logic merged
 # and passive ranges
 CROSSINGS := slow_hot,fast_cold_low,fast_hot_low,slow_fast_passives,fast_slow_passives
 
-crossings: logic merged
+crossings: logic layout
 	$(SIGNOFF) sim benches/crossings.toml switch filter startup_open stab dc --corner $(CROSSINGS) --samples 0 --out build/signoff/crossings
 
 # Start-up cases too long for CI, at tt on the nominal die and the two
@@ -120,17 +109,17 @@ startup-cases: startup-ramp-1ms startup-reset-late startup-clock-late
 
 # The 1 ms ramp runs about three hours of CPU, past the bench's CI time-out,
 # so it runs on the nominal die only with the time-outs of benches/long.toml.
-startup-ramp-1ms: logic merged
+startup-ramp-1ms: logic layout
 	$(SIGNOFF) sim benches/long.toml startup --corner tt --samples 0 --at tramp=1m --out build/signoff/startup_ramp_1ms
 
-startup-reset-late: logic merged
+startup-reset-late: logic layout
 	$(SIGNOFF) sim $(CONFIG) startup --corner tt --samples 2 --at trst=80u --out build/signoff/startup_reset_late
 
-startup-clock-late: logic merged
+startup-clock-late: logic layout
 	$(SIGNOFF) sim $(CONFIG) startup --corner tt --samples 2 --at tclk=80u --out build/signoff/startup_clock_late
 
 # Output noise estimate in each static chop state, outside CI
-noise: logic merged
+noise: logic layout
 	$(SIGNOFF) sim benches/noise.toml noise --corner tt,slow,fast --samples 0 --out build/signoff/noise
 
 # Datasheet from the folders under build/signoff, each named by its run:
@@ -146,11 +135,11 @@ datasheet:
 MODEL_TT := build/signoff/model_tt
 MODEL_MC := build/signoff/model_mc
 
-model: logic merged
+model: logic layout
 	$(SIGNOFF) sim $(CONFIG) model --corner tt -j 1 --out $(MODEL_TT)
 
 # Fits of ten sampled dies, for the spread of the drawn parameters
-model-mc: logic merged
+model-mc: logic layout
 	$(SIGNOFF) sim $(CONFIG) model --corner tt --samples 10 -j 2 --out $(MODEL_MC)
 
 # Best trim code of 1000 dies drawn from that spread, in the model
@@ -160,7 +149,7 @@ model-trim: model model-mc
 	    --samples $(MODEL_MC)/spec/model --draws 1000 --seed 1 --out build/model_trim \
 	    | tee build/model_trim/record.txt
 
-signoff: logic merged
+signoff: logic layout
 	$(SIGNOFF) run $(CONFIG)
 
 # ----------------------------------------------------------------------------

@@ -402,7 +402,7 @@ def main(argv=None):
         sampled_table(rows, values, status, sampled),
         "",
         f"The histogram below shows averaged VREF before trim over the dies of the {args.mc}, on the "
-        "extracted core. " + " ".join(
+        "six extracted blocks. " + " ".join(
             f"At {corner} the sigma of {len(data)} dies is {sigma(data):.2f} mV." for corner, data in mc.items()),
         "",
         f"![Averaged VREF over mismatch]({pictures}/mc_histogram.png)",
@@ -442,7 +442,7 @@ def main(argv=None):
         "## 8 Noise",
         "",
         f"The output noise below is an estimate from .noise in each static chop state, from the {args.noise} "
-        "(extracted core). ngspice has no periodic noise analysis, so chopping, which moves the amplifier's "
+        "(six extracted blocks). ngspice has no periodic noise analysis, so chopping, which moves the amplifier's "
         "flicker noise away from DC, and sampling, which folds wideband noise down, are not modelled.",
         "",
         table(["Corner", "1 kHz, state 1", "1 kHz, state 2", "0.1 Hz to 10 Hz, state 1",

@@ -149,7 +149,7 @@ the start-up at slow, the longest).
 
 The project plants five faults, each a patch in `tests/faults/` that
 signoff applies to a copy. A fault in a drawn block patches its layout
-script as well as its schematic and is built with `make merged`, since every
+script as well as its schematic and is built with `make layout`, since every
 bench simulates the extracted layout.
 
 | Fault | Slip | Caught by |
@@ -173,12 +173,7 @@ the kit's device generators, and `make layout` writes the GDS files into
 `build/layout/`. The script `scripts/gds_post.py` adds the EXTBlock layer
 over rppd, which Magic leaves out, and `scripts/layout_rules.py` measures
 LU.b and the wide-metal spacing. `make layout` then traces the matched
-groups of each block on its GDS (`scripts/layout_match.py`). `make
-merged` then writes the extraction of each block with rppd units in series
-again with every chain as one device (`scripts/merge_series.py`). The whole-reference
-benches simulate that netlist, which keeps the core's 368 units to 25
-devices; note 4.13 of `doc/failures.rst` gives its cost and its error.
-Each block's own configuration simulates Magic's full extraction. The
+groups of each block on its GDS (`scripts/layout_match.py`). The
 estimated wiring between blocks stays in `cabvor_analog` until the macro
 is assembled.
 
@@ -297,7 +292,6 @@ The other targets are listed below.
 | `make trim` | the 64-code search over five temperatures by the box method |
 | `make blocks` | switch, filter and open-loop start-up benches of the design review |
 | `make layout` | draws the six analog blocks into `build/layout/`, measures LU.b and the wide-metal spacing, and prints the traced centroids |
-| `make merged` | `make layout`, then the extraction of the core, amplifier, filter and start-up with each series resistor chain as one device, into `build/merged/` |
 | `make layout-picture` | redraws the picture of each block in `doc/` |
 | `make split` | sigma of averaged VREF by contributing block, 40 samples at typical, schematic |
 | `make crossings` | the shortest block benches at the crossings of process, supply, temperature and passives |
