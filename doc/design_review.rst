@@ -333,12 +333,11 @@ row or run that covers it.
      - One chopped run at fast was timed alone on an idle core: 582 s of
        CPU with the core drawn and 681 s with all six blocks drawn. The
        start-up run at slow took 966 s of CPU with all six drawn and a
-       5 ns step. Two CI runs then took 32 min, so the whole-reference
-       benches now simulate each extraction with its series rppd units
-       merged into one device a chain (540 s and 769 s), which CI_TIME.
-       Every configuration starts at once in ``.ci/run``, and the log
-       gives the CPU time of every ngspice run, read from ``/proc`` while
-       it runs, since ngspice logs wall-clock time (failures note 4.13).
+       5 ns step. Every configuration starts at once in ``.ci/run``, and
+       the log gives the CPU time of every ngspice run, read from
+       ``/proc`` while it runs, since ngspice logs wall-clock time. CI
+       still takes 32 min. Three recorded attempts to cut it failed
+       (failures note 4.13), and the CI time stands in the pending list.
      - the CI log's time and its CPU time of the longest bench run
    * - H-1
      - The mirror's and filter's planted circuit faults patched only the
@@ -356,9 +355,7 @@ row or run that covers it.
      - Long resistors are long bars in series: 24 rppd instances in the
        mirror (each 1000 µm source resistor one bent body drawn by the
        script), 13 in the amplifier, 4 in the filter and 12 in the
-       start-up, against 368 in the core. The whole-reference benches
-       merge every series chain into one device, which leaves 25 in the
-       core, 5 in the amplifier and one each in the filter and start-up.
+       start-up, against 368 in the core, about 421 in all.
      - the instance counts of ``signoff extract``; the CI log's time
    * - H-3
      - A centroid taken from the layout script's own placement list cannot

@@ -916,49 +916,44 @@ and fast too (``signoff sim ... startup_open``).
 4.13 CI over 30 minutes with six extracted blocks
 -------------------------------------------------
 
-The first two clean-clone CI runs with all six blocks extracted took
-32 min each (commits d47c229 and 001a972), over the 30 min aim, although
-every configuration ran at once. The first also lost the open-loop sweep at
-slow (note 4.12). The ngspice runs of the second used
-13 100 s of CPU in all, read from ``/proc``: 5 300 s for the five start-up
-runs (about 1 070 s each), 3 740 s for the five chopped runs, 2 500 s for
-the eight trim searches and 880 s for the 90 dc dies, so eight cores could
-not finish them in under 27 minutes. Alone on an idle core a chopped run
-at fast took 582 s of CPU with only the core drawn, 681 s with all six
-blocks drawn and 447 s with every block a schematic. Most of the
-difference is the core's 368 rppd units, each its own device where the
-schematic joins ten units into one. Two start-up settings were tried
-first and dropped: a 10 ns step with the clock swinging with the ramped
-rail (about 8 % less CPU at slow) and breakpoints every 5 ns through the
-ramp only, which stopped at 10.72 µs as before.
+The clean-clone CI runs with all six blocks extracted took 32 min each
+(commits d47c229 and 001a972), over the 30 min aim, although every
+configuration ran at once. The first also lost the open-loop sweep at
+slow (note 4.12). The ngspice runs of the second used 13 100 s of CPU in
+all, read from ``/proc``: 5 300 s for the five start-up runs (about
+1 070 s each), 3 740 s for the five chopped runs, 2 500 s for the eight
+trim searches and 880 s for the 90 dc dies, so eight cores cannot finish
+them in under 27 minutes. Alone on an idle core a chopped run at fast took
+582 s of CPU with only the core drawn, 681 s with all six blocks drawn and
+447 s with every block a schematic. Most of the difference is the core's
+368 rppd units, each its own device where the schematic joins ten units
+into one.
 
-``make layout`` now writes each block's extraction again with every chain
-of rppd units in series as one device, and the whole-reference benches of
-``signoff/cabvor.toml`` simulate that netlist (``scripts/merge_series.py``).
-The capacitance of each merged node is split between the two ends of its
-chain by its place along the chain, which keeps 2 731 fF of the core's
-2 854 fF; the rest was coupling between nodes of one chain. The core goes
-from 368 units to 25 devices, the amplifier from 13 to 5, and the filter
-and start-up to one each. Alone on an idle core the chopped run at fast
-then took 540 s of CPU and the start-up at slow 769 s, against 681 s and
-966 s. The merge leaves out the contact heads between units, which the kit
-models as about 35 Ω each end: the chopped run's mean at fast rose by
-0.41 mV (0.46697 V against 0.46656 V) and the start-up's final VREF at
-slow by 0.32 mV. The kit draws rppd mismatch from the device's area, so a
-merged chain draws about as much as its units in series (0.122 % for one
-210 µm segment against 0.134 % for ten units in 200 samples, kit notes).
-Each block's own configuration still simulates Magic's full extraction.
+Three attempts were recorded. A 10 ns start-up step with the clock
+swinging with the ramped rail used about 8 % less CPU at slow, too little
+to matter. Breakpoints every 5 ns through the ramp only, with a 10 ns step
+after it, stopped at 10.72 µs as before. The third wrote each block's
+extraction again with every chain of rppd units in series as one device,
+with the capacitance of each merged node split between the chain's ends
+(the core's 368 units became 25 devices and kept 2 731 fF of 2 854 fF).
+Alone, the chopped run at fast then took 540 s of CPU and the start-up at
+slow 769 s, the chopped mean at fast rose by 0.41 mV, since the merge
+drops the contact heads between units (about 35 Ω each in the kit's
+model), and the CI run of commit 13c3371 took 24 min. In that run the
+trim search at fast and on one sampled die and the model's amplifier fit
+at tt lost their operating points, and the new draws of the sampled dies
+gave a settling residue of 43.6 µV on fast sample 2, over the 30 µV of
+``chop_settled_sampled``. The merge was taken out again, the CI time stays
+in the pending list, and the sampled residue is noted there as seen on
+the merged netlist only.
 
 4.14 Layout fault refused by its own build
 ------------------------------------------
 
-The merge of note 4.13 first ran inside ``make layout``. It reads Magic's
+While the merge of note 4.13 ran inside ``make layout``, it read Magic's
 netlist through ``signoff extract``, which matches the layout to its
 schematic first, so the build of the planted layout fault
 ``foot_switch_on_x_anode`` stopped on the mismatch, and signoff counted
 the fault as not caught, since a fault's build must succeed for the check
-that it targets to fail. The merge is now the separate target ``make
-merged``, which CI and the whole-reference targets build. The core's
-layout fault is built with ``make layout`` and caught by LVS, and the
-circuit faults of the main configuration are built with ``make merged``,
-so the benches simulate the patched layout.
+that it targets to fail. A build step that checks the layout must not
+sit in the target that a layout fault is built with.

@@ -57,37 +57,42 @@ The ports of the top level `cabvor` are listed below.
 The datasheet, `doc/datasheet.md`, gives every figure with its plots. It is
 written by `make datasheet` from the sign-off run and the long targets.
 
-The extracted columns below come from `signoff run signoff/cabvor.toml` in
-the CI run of commit 4228eba (`.ci/run` on a clean clone, 26 min on
-8 cores, ending SIGNOFF PASS). There every bench simulates the core from its extracted layout
-(capacitance only) and the other blocks from their schematics. The
-schematic column comes from `signoff sim ... dc psr stab --schematic` at
-commit 6c8d595, before the 6 pF capacitor on node A was added, which has
-no effect at DC but changes the stability bench's loop. It was not run
-for the tran, start-up and trim benches, whose long runs were given to the
-extracted core. The corners are tt at 1.20 V and 27 °C, slow (ss, 1.08 V,
--20 °C) and fast (ff, 1.32 V, 105 °C). The table gives each row of the
-specification at every corner that it names.
+The columns headed "Six drawn" come from `signoff run signoff/cabvor.toml`
+in the CI run of commit 001a972 (`.ci/run` on a clean clone, 32 min on
+8 cores, every configuration ending SIGNOFF PASS). There every bench
+simulates all six analog blocks from their extracted layouts (capacitance
+only) and the phase logic as its synthesised netlist. The column headed
+"Core drawn" comes from the CI run of commit 4228eba, where only the core
+was extracted and the other blocks were schematics. The schematic column
+comes from `signoff sim ... dc psr stab --schematic` at commit 6c8d595,
+before the 6 pF capacitor on node A was added, which has no effect at DC
+but changes the stability bench's loop. The corners are tt at 1.20 V and
+27 °C, slow (ss, 1.08 V, -20 °C) and fast (ff, 1.32 V, 105 °C). The table
+gives each row of the specification at every corner that it names.
 
-| Row | Limit | Extracted tt | Extracted slow | Extracted fast | Schematic tt / slow / fast | Status |
-|---|---|---|---|---|---|---|
-| Settled VREF, typical corner | 0.490 V to 0.510 V | 0.5051 V | | | not run | met |
-| Settled VREF, every corner | 0.460 V to 0.540 V | 0.5051 V | 0.5368 V | 0.4668 V | not run | met |
-| VREF sigma before trim (30 samples) | ≤ 2 mV | 1.02 mV | 1.12 mV | 0.96 mV | 1.07 / 1.19 / 0.97 mV | met |
-| Temperature coefficient after trim | ≤ 80 ppm/°C | 53.2 | 56.5 | 48.8 | not run | met |
-| DC supply rejection | ≥ 45 dB | 56.2 dB | 51.6 dB | 56.1 dB | 54.6 / 49.2 / 55.6 dB | met |
-| Settled mean less averaged VREF | ±1 mV | 0.16 mV | 0.26 mV | 0.14 mV | not run | met |
-| Ripple, peak to peak | ≤ 300 µV | 51.5 µV | 56.3 µV | 51.6 µV | not run | met |
-| Supply current | ≤ 40 µA | 26.5 µA | | | not run | met |
-| Start-up time after a 20 µs ramp | ≤ 150 µs | 41.3 µs | 47.0 µs | 33.8 µs | not run | met |
-| VREF at the end of start-up | 0.460 V to 0.540 V | 0.5051 V | 0.5368 V | 0.4669 V | not run | met |
-| Phase margin, choppers static | ≥ 55° | 68.3° | 72.5° | 65.9° | 68.1° / 71.6° / 66.3° | met |
-| Model against transistors (model bench) | ±1.5 mV | -0.08 mV | -0.19 mV | -0.60 mV | | met |
-| Phase-logic bench failures (Icarus, three delay corners) | 0 | 0 | | | | met |
-| Unknown outputs after reset (Icarus) | 0 | 0 | | | | met |
-| Worst slack of the routed phase logic, slow and fast, 5 % derate | ≥ 0 ns | 0.138 ns | | | | met |
-| Routing and rule violations of the phase logic | 0 | 0 | | | | met |
-| Single-state sigma (stretch, printed only) | | 13.0 mV | | | | 11.6 times the averaged sigma |
+| Row | Limit | Six drawn tt | Six drawn slow | Six drawn fast | Core drawn tt / slow / fast | Schematic tt / slow / fast | Status |
+|---|---|---|---|---|---|---|---|
+| Settled VREF, typical corner | 0.490 V to 0.510 V | 0.5052 V |  |  | 0.5051 V | not run | met |
+| Settled VREF, every corner | 0.460 V to 0.540 V | 0.5052 V | 0.5370 V | 0.4666 V | 0.5051 V / 0.5368 V / 0.4668 V | not run | met |
+| VREF sigma before trim (30 samples) | ≤ 2 mV | 1.13 mV | 1.25 mV | 1.05 mV | 1.02 mV / 1.12 mV / 0.96 mV | 1.07 / 1.19 / 0.97 mV | met |
+| Temperature coefficient after trim | ≤ 80 ppm/°C | 52.8 | 55.4 | 51.7 | 53.2 / 56.5 / 48.8 | not run | met |
+| DC supply rejection | ≥ 45 dB | 56.1 dB | 51.4 dB | 56.6 dB | 56.2 dB / 51.6 dB / 56.1 dB | 54.6 / 49.2 / 55.6 dB | met |
+| Settled mean less averaged VREF | ±1 mV | 0.16 mV | 0.29 mV | 0.13 mV | 0.16 mV / 0.26 mV / 0.14 mV | not run | met |
+| Ripple, peak to peak | ≤ 300 µV | 48.8 µV | 56.0 µV | 43.6 µV | 51.5 µV / 56.3 µV / 51.6 µV | not run | met |
+| Supply current | ≤ 40 µA | 26.5 µA |  |  | 26.5 µA | not run | met |
+| Start-up time after a 20 µs ramp | ≤ 150 µs | 41.3 µs | 51.4 µs | 33.8 µs | 41.3 µs / 47.0 µs / 33.8 µs | not run | met |
+| VREF at the end of start-up | 0.460 V to 0.540 V | 0.5053 V | 0.5370 V | 0.4666 V | 0.5051 V / 0.5368 V / 0.4669 V | not run | met |
+| Phase margin, choppers static | ≥ 55° | 67.8° | 71.9° | 65.4° | 68.3° / 72.5° / 65.9° | 68.1° / 71.6° / 66.3° | met |
+| Model against transistors (model bench) | ±1.5 mV | -0.08 mV | -0.19 mV | -0.47 mV | -0.08 mV / -0.19 mV / -0.60 mV |  | met |
+| Phase-logic bench failures (Icarus, three delay corners) | 0 | 0 |  |  | 0 |  | met |
+| Unknown outputs after reset (Icarus) | 0 | 0 |  |  | 0 |  | met |
+| Worst slack of the routed phase logic, slow and fast, 5 % derate | ≥ 0 ns | 0.138 ns |  |  | 0.138 ns |  | met |
+| Routing and rule violations of the phase logic | 0 | 0 |  |  | 0 |  | met |
+| Single-state sigma (stretch, printed only) |  | 12.01 mV |  |  | 13.0 mV |  | 10.6 times the averaged sigma |
+
+The sigma rows draw new dies whenever the netlist changes, since the
+mismatch draws follow the order of the devices, so the two extracted
+columns compare different sets of 30 dies.
 
 At the slow corner the start-up first relaxed between about 0.23 V and
 0.50 V instead of settling, because node B, on the eight times larger R2B,
@@ -106,46 +111,49 @@ hints for the operating point and void a run that takes the fallback
 (note 3.14).
 
 The project adds rows for the findings of its design review. Their results
-are given below, from the same CI run on the extracted core.
+are given below, from the same CI run with the six blocks drawn.
 
 | Row | Limit | Corner | Result |
 |---|---|---|---|
 | Node A switch Ron (row `sense_ron`) | ≤ 10 kΩ | slow | 636 Ω |
 | Open swap-switch current | ≤ 2 nA | fast | 0.76 nA |
-| Filter periods to 1 % (filter alone, schematic) | ≤ 20 | slow | 10 |
-| Filter mean offset (filter alone, schematic) | ±0.3 mV | fast | 0.010 mV |
+| Filter periods to 1 % (extracted filter alone) | ≤ 20 | slow | 10 |
+| Filter mean offset (extracted filter alone) | ±0.3 mV | fast | 0.076 mV |
 | Start-up release over final current | ≥ 0.6 | slow | 0.85 |
-| Start-up sink over OTA pull-up | ≥ 1.5 | slow | 42.0 |
+| Start-up sink over OTA pull-up | ≥ 1.5 | slow | 38.0 |
 | Start-up current after release | ≤ 0.2 µA | every corner | 0.181 µA at fast |
-| Swap break-before-make gap | 2 ns to 10 ns | every corner | 3.21 ns to 4.70 ns |
-| VREF pin current | ±30 pA | fast | -1.47 pA |
-| Supply rejection at codes 0 and 63 | ≥ 45 dB | every corner | 48.6 dB at slow |
-| Settling residue of the chopped window | ≤ 30 µV | every corner | 1.59 µV at slow |
+| Swap break-before-make gap | 2 ns to 10 ns | every corner | 3.22 ns to 4.72 ns |
+| VREF pin current | ±30 pA | fast | -1.45 pA |
+| Supply rejection at codes 0 and 63 | ≥ 45 dB | every corner | 48.5 dB at slow |
+| Settling residue of the chopped window | ≤ 30 µV | every corner | 1.78 µV at slow |
+| Traced centroid offsets (seven `match_` rows) | ≤ 0.1 pitch | layout | 0.044 pitch at most (R2A in the core) |
 
-The sampled rows below run on fixed-seed mismatch dies of the extracted
-core, each of which must hold.
+The sampled rows below run on fixed-seed mismatch dies of the six
+extracted blocks, each of which must hold.
 
 | Row | Limit | Dies | Result |
 |---|---|---|---|
-| Settled mean less averaged VREF | ±1 mV | two at fast | 0.082 mV and 0.139 mV |
-| Ripple, peak to peak | ≤ 300 µV | two at fast | 60.1 µV and 55.1 µV |
-| Settling residue | ≤ 30 µV | two at fast | 15.5 µV and 5.5 µV |
-| Best trim code | 1 to 62 | five at tt | 33, 34, 33, 34, 34 |
-| Temperature coefficient at the best code | ≤ 80 ppm/°C | five at tt | 53.5 to 54.7 ppm/°C |
-| Start-up time and final VREF | ≤ 150 µs, 0.460 V to 0.540 V | two at slow | 51.3 µs and 49.0 µs, 0.5370 V and 0.5375 V |
+| Settled mean less averaged VREF | ±1 mV | two at fast | 0.120 mV and 0.163 mV |
+| Ripple, peak to peak | ≤ 300 µV | two at fast | 58.3 µV and 53.8 µV |
+| Settling residue | ≤ 30 µV | two at fast | 19.8 µV and 22.8 µV |
+| Best trim code | 1 to 62 | five at tt | 34, 33, 33, 33, 34 |
+| Temperature coefficient at the best code | ≤ 80 ppm/°C | five at tt | 53.0 to 54.7 ppm/°C |
+| Start-up time and final VREF | ≤ 150 µs, 0.460 V to 0.540 V | two at slow | 51.4 µs and 49.0 µs, 0.5352 V and 0.5369 V |
 
-With 300 dies of the extracted core (`make mc` at commit 328ae27, before
-the node A capacitor, which does not act at DC) the sigma of averaged VREF
-is 1.02 mV at tt and 1.12 mV at slow, against the 2 mV limit. The best trim
-codes of the nominal dies are 34 at tt, 38 at slow and 30 at fast. The CI
-run took 26 min, inside the 30 min aim, with four signoff jobs a core so
-that the ten whole-reference runs share the eight cores from the start
-(its spec check took 1529 s). The long first Newton run of the static
-benches was put back after that run (note 3.19 of `doc/failures.rst`),
-and the CI run of commit 7f86090 gave the same figures and SIGNOFF PASS on
-a machine that was not idle. ngspice logs its analysis time on the wall
-clock, which under shared cores is longer than the CPU time (1449 s for
-the start-up at slow, the longest).
+The settling residue of the second die at fast is within 7.2 µV of its
+limit, and a die drawn on another netlist exceeded it (pending list). With
+300 dies of the extracted core alone (`make mc` at commit 328ae27) the
+sigma of averaged VREF is 1.02 mV at tt and 1.12 mV at slow, against the
+2 mV limit; `make mc` was not run again with the six blocks drawn. In the
+CI run the best trim codes of the nominal dies are 34 at tt, 38 at slow
+and 31 at fast.
+
+CI starts every configuration at once, with four signoff jobs a core for
+the reference, so that its ten whole-reference runs share the eight cores
+from the start. With the six blocks drawn it takes 32 min, over the
+30 min aim, and its ngspice runs use 13 100 s of CPU; the longest, the
+start-up at fast, used 1 074 s (note 4.13 of `doc/failures.rst` and the
+pending list).
 
 The project plants five faults, each a patch in `tests/faults/` that
 signoff applies to a copy. A fault in a drawn block patches its layout
