@@ -59,7 +59,10 @@ written by `make datasheet` from the sign-off run and the long targets.
 
 The columns headed "Six drawn" come from `signoff run signoff/cabvor.toml`
 in the CI run of commit 001a972 (`.ci/run` on a clean clone, 32 min on
-8 cores, every configuration ending SIGNOFF PASS). There every bench
+8 cores, every configuration ending SIGNOFF PASS). The CI run of commit
+4043423, whose design files are the same, gave the same figures and
+SIGNOFF PASS on every configuration in 34 min, with `make mc` sharing the
+machine for its last five minutes. There every bench
 simulates all six analog blocks from their extracted layouts (capacitance
 only) and the phase logic as its synthesised netlist. The column headed
 "Core drawn" comes from the CI run of commit 4228eba, where only the core
