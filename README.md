@@ -145,9 +145,9 @@ extracted blocks, each of which must hold.
 
 The settling residue of the second die at fast is within 7.2 µV of its
 limit, and a die drawn on another netlist exceeded it (pending list). With
-300 dies of the extracted core alone (`make mc` at commit 328ae27) the
-sigma of averaged VREF is 1.02 mV at tt and 1.12 mV at slow, against the
-2 mV limit; `make mc` was not run again with the six blocks drawn. In the
+300 dies of the six extracted blocks (the two runs of `make mc` at commit
+22c949e, the tt run partly beside the last CI run) the sigma of averaged
+VREF is 0.99 mV at tt and 1.08 mV at slow, against the 2 mV limit. In the
 CI run the best trim codes of the nominal dies are 34 at tt, 38 at slow
 and 31 at fast.
 
