@@ -12,7 +12,7 @@
 * and over the whole start-up. The hysteresis copy is steered rather than
 * switched, so the drop, and with it every copy current, stays put at the
 * release. The resistor is drawn as twelve bars of 200 um in series.
-XRC   VDD     CS     VDD          rppd         w=0.5u  l=2400u  $ about 1.2 Mohm, the unit's drop at the copies' 0.1 uA; drawn as twelve 200 um bars in series
+XRC   VDD     CS     VDD          rppd         w=0.5u  l=2400u  $ about 1.2 Mohm, the unit's drop at the copies' 0.1 uA
 
 * replica DTMOST
 XRP1  REPMID  VG     CS      VDD  sg13_lv_pmos w=0.5u  l=7.5u   $ about 40 nA, built like the unit from two halves

@@ -943,9 +943,10 @@ model), and the CI run of commit 13c3371 took 24 min. In that run the
 trim search at fast and on one sampled die and the model's amplifier fit
 at tt lost their operating points, and the new draws of the sampled dies
 gave a settling residue of 43.6 µV on fast sample 2, over the 30 µV of
-``chop_settled_sampled``. The merge was taken out again, the CI time stays
-in the pending list, and the sampled residue is noted there as seen on
-the merged netlist only.
+``chop_settled_sampled``. The merge was taken out again and the CI time
+stays in the pending list. The dies of the full extraction meet the
+residue row (19.8 µV and 22.8 µV), so it is no pending item, but its
+margin over other draws is not shown.
 
 4.14 Layout fault refused by its own build
 ------------------------------------------

@@ -144,7 +144,8 @@ extracted blocks, each of which must hold.
 | Start-up time and final VREF | ≤ 150 µs, 0.460 V to 0.540 V | two at slow | 51.4 µs and 49.0 µs, 0.5352 V and 0.5369 V |
 
 The settling residue of the second die at fast is within 7.2 µV of its
-limit, and a die drawn on another netlist exceeded it (pending list). With
+limit, and a die drawn on another netlist exceeded it (note 4.13 of
+`doc/failures.rst`). With
 300 dies of the six extracted blocks (the two runs of `make mc` at commit
 22c949e, the tt run partly beside the last CI run) the sigma of averaged
 VREF is 0.99 mV at tt and 1.08 mV at slow, against the 2 mV limit. In the
