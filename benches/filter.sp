@@ -11,11 +11,14 @@ VDDL  VDDL  0  {vdd}
 VSS   VSS   0  0
 
 * ----------------------------------------------------------------------------
-* Chopped source, 0.50 V +/- 10 mV through R3
+* Chopped source through R3
 * ----------------------------------------------------------------------------
 * Slot 0 of the first chop period starts at 1 us. The source is high in
-* chop state 1 (slots 0 to 3) and low in state 2 (slots 4 to 7).
-VSQ   SQ    0  PULSE(0.49 0.51 1u 10n 10n 2.49u 5u)
+* chop state 1 (slots 0 to 3) and low in state 2 (slots 4 to 7). The swing
+* is the difference of the two chop states, 20 mV unless a row sets it.
+.param centre = 0.50
+.param swing  = 0.02
+VSQ   SQ    0  PULSE({centre - swing/2} {centre + swing/2} 1u 10n 10n 2.49u 5u)
 RSRC  SQ    IN 500k
 
 * ----------------------------------------------------------------------------
@@ -44,7 +47,7 @@ XLOAD OUT VSS cabvor_load
 .control
 set num_threads=1
 option noinit
-save v(out)
+save v(out) v(sq)
 tran 5n 151u uic
 
 * OUT once a period, after the share
@@ -60,6 +63,7 @@ end
 
 * settled figures from the last period
 meas tran v_final avg v(out) from=146u to=151u
+meas tran v_input avg v(sq) from=146u to=151u
 meas tran v_before find v(out) at=146.6u
 meas tran v_after find v(out) at=147.3u
 meas tran v_ripple pp v(out) from=146u to=151u
@@ -74,7 +78,7 @@ repeat 30
   let index = index + 1
 end
 let periods_to_1pct = last_out + 1
-let mean_offset_mv  = 1000*(v_final - 0.50)
+let mean_offset_mv  = 1000*(v_final - v_input)
 let share_step_mv   = 1000*(v_after - v_before)
 let ripple_uv       = 1e6*v_ripple
 echo "periods_to_1pct = $&periods_to_1pct"

@@ -6,9 +6,14 @@ cabvor tran: chopped output against its own static states
 .include cells/cabvor_analog.spice
 .include cells/cabvor.spice
 
-* Reset is released while CLK is low. The clock stops after 73 pulses, with
-* CLK low and the counter in chop state 2, so the run ends in a static state.
+* Reset is released while CLK is low. The clock stops after its last pulse,
+* with CLK low and the counter in chop state 2, so the run ends in a static
+* state 8.75 us long. Each further chop period takes four more pulses. The
+* window is the last four chop periods, which the default 73 pulses put at
+* periods 12 to 16.
 .param trelease = 2.2u
+.param clocks   = 73
+.csparam tstop  = {1.25u*clocks + 8.75u}
 .param code     = 32
 .param b0 = {floor(code/1)  - 2*floor(code/2)}
 .param b1 = {floor(code/2)  - 2*floor(code/4)}
@@ -30,7 +35,7 @@ VSS   VSS   0  0
 * The sources switch in 0.2 ns and the kit buffers shape the edges. With
 * 2 ns source edges, or a clock gate in the path, ngspice stopped at a
 * clock edge with "timestep too small".
-VCLK   CLKRAW 0 PULSE(0 {vdd} 0.625u 0.2n 0.2n 0.6248u 1.25u 73)
+VCLK   CLKRAW 0 PULSE(0 {vdd} 0.625u 0.2n 0.2n 0.6248u 1.25u {clocks})
 VRST   RSTRAW 0 PWL(0 0 {trelease} 0 {trelease+0.2n} {vdd})
 XBCLK  CLK  CLKRAW VDDL VSS sg13g2_buf_1
 XBRST  RST_N RSTRAW VDDL VSS sg13g2_buf_1
@@ -76,7 +81,7 @@ set filetype=binary
 save v(vref) v(xdut.vraw) v(xdut.ph1) v(xdut.ph2) v(xdut.xanalog.gxa) v(xdut.xanalog.gya) v(xdut.s1) v(xdut.s2) v(xdut.sh) i(vdd) i(vpin)
 * A maximum step of 15 ns: with 20 ns the slow corner stopped at a clock
 * edge with "timestep too small".
-tran 5n 100u 0 15n
+tran 5n $&tstop 0 15n
 write tran.raw
 rusage all
 .endc

@@ -282,8 +282,9 @@ of each attempt.
 ============================
 
 The findings G-1 to G-4 were shown on the reference with only its core
-drawn, and H-1 to H-4 came from a reading of the plan for drawing the
-other five blocks, each checked against the project's files. The table
+drawn, H-1 to H-4 came from a reading of the plan for drawing the other
+five blocks, each checked against the project's files, and H-5 from a
+chopped run on sampled dies with all six blocks drawn. The table
 gives the failing case, its severity, the fix now in the design, and the
 row or run that covers it.
 
@@ -393,3 +394,9 @@ row or run that covers it.
        ``swap_dead_min``, ``swap_dead_max``, ``filter_offset``,
        ``filter_periods``, ``startup_release``, ``startup_sink`` and
        ``startup_idle`` in ``signoff/cabvor.toml``
+   * - H-5
+     - At ss, -20 °C, 1.08 V NMOS-only filter switches tracked the higher
+       chop state less; an 88 mV state split gave -1.91 mV and 1509 µV.
+     - high
+     - A PMOS, its well on IN, beside every switch.
+     - ``chop_mean_slow_sampled``, ``chop_ripple_slow_sampled``

@@ -958,3 +958,128 @@ schematic first, so the build of the planted layout fault
 the fault as not caught, since a fault's build must succeed for the check
 that it targets to fail. A build step that checks the layout must not
 sit in the target that a layout fault is built with.
+
+5 Chopped output on sampled dies at slow
+========================================
+
+The notes below were met on fixed-seed mismatch dies of the whole
+reference at the slow corner, with all six blocks extracted. Figures from
+the whole reference come from ``signoff sim signoff/cabvor.toml tran
+--corner slow --samples 10`` on the commit named. Filter figures come from
+the ``filter`` bench on the extracted filter, or, where a note says so,
+from scratch copies of it with the filter as a schematic; those copies are
+not kept.
+
+5.1 Filter switches without overdrive on the higher chop state
+--------------------------------------------------------------
+
+Sample 10 of the ``tran`` bench at slow has static chop states 88.4 mV
+apart, the largest split of the bench's first 32 samples. It was found
+with a copy of the deck that stops 20 µs after reset and keeps the
+netlist, and so the draws, of the full deck. At commit e34d512 that die
+gave a settled mean of -1.91 mV against averaged VREF and 1509 µV of
+ripple over periods 12 to 16, and four of the first ten dies exceeded
+300 µV. The filter switches were NMOS alone, 0.15 µm by 0.3 µm. At ss,
+-20 °C, 1.08 V such a switch has 268 kΩ at 0.58 V and 56 kΩ at 0.48 V, so
+with R3 and C1 the higher state is tracked by a smaller fraction of its
+step, and the shared mean moves by (k1 - k2)/(k1 + k2) of half the split.
+The share switches also pass the higher state more slowly, which dips
+HOLD at every share.
+
+Every tracking and share switch now has a PMOS beside it, 0.46 µm wide and
+0.3 µm long, with its n-well on IN and a dummy of half its width on each
+side that the NMOS has one. The pair has 40 kΩ to 45 kΩ from 0.46 V to
+0.58 V at slow.
+
+5.2 PMOS well on VDD
+--------------------
+
+With the PMOS well on VDD (scratch copy, schematic filter), the P+
+junctions on N1, N2 and HOLD leaked about 23 pA per µm of drain width into
+them at ff, 105 °C, reverse biased by about 0.8 V. HOLD drifted by about
+0.1 mV through each hold, and a 79 mV square wave gave +0.18 mV to
++0.32 mV of mean offset and 110 µV to 155 µV of ripple at fast for PMOS
+widths of 0.45 µm to 0.8 µm. With the well on IN those junctions sit within
+the state split of zero bias, and the same copy gave -0.02 mV and 57 µV
+with a 0.45 µm PMOS.
+
+5.3 PMOS dummies of half length
+-------------------------------
+
+PMOS dummies of the switch's width and half its length, as the NMOS ones
+are, put two overlaps on the node against the switch's one. With a
+0.6 µm PMOS this took about 0.14 mV off HOLD at each share and moved the
+mean by -0.23 mV at tt (scratch copy, schematic filter). The PMOS dummies
+are now half the switch's width at its full length, which matches both
+the channel half and the overlap. The NMOS dummies keep half the length,
+since at 0.15 µm wide a half-width device cannot be drawn, and a
+full-length one tunnels 19 pA into the node at ff, 105 °C.
+
+5.4 Share lines beside the drain risers
+---------------------------------------
+
+The first drawing joined each gate net to its PMOS track above with a
+Metal4 link in a switch column, between that column's drain risers, and
+gave 0.75 fF from SH and 0.33 fF from SHB onto HOLD, against 0.11 fF and
+0.13 fF before. The extracted filter then gave -0.29 mV and 181 µV at
+fast, where its schematic gave -0.04 mV and 58 µV. Links beside the HOLD
+spine on the axis raised SH to 1.0 fF. In a copy of the extracted netlist
+with every gate-to-held-node capacitor removed, the filter gave -0.07 mV
+and 38 µV, and with only SH and SHB to HOLD removed, +0.04 mV and 39 µV,
+so the imbalance of the two share lines on HOLD was the cause. SH now
+crosses the drain tracks left of the axis and SHB right of it at the same
+distance, so that each held node sees them alike (0.53 fF and 0.56 fF on
+HOLD), and S1 and S1B cross beyond the outer inverters, with the N1 and N2
+plate drops moved out to 23.5 µm from the axis (0.11 fF and 0.14 fF on
+N1). The extracted filter gives -0.06 mV, -0.07 mV and -0.02 mV with
+55 µV to 59 µV of ripple at tt, slow and fast.
+
+5.5 Phase margin with the filter on VRAW
+----------------------------------------
+
+With S1 and SH closed, as in reset, C1 loads VRAW, and the loop's phase
+margin at ff, -20 °C, 1.32 V and code 0 is 55.01° with the NMOS-only
+filter, against 62.26° in the ``stab`` bench, which leaves the filter out
+(scratch copy of ``stab`` with the extracted filter added). A 0.3 µm NMOS
+tracking switch with the PMOS beside it lowered its Ron there from about
+9.0 kΩ to 7.6 kΩ and the margin to 54.98°. The tracking NMOS is now
+0.46 µm long, which puts the pair at 9.6 kΩ to 9.9 kΩ and the margin at
+55.02°. That case is no row of the sign-off configuration.
+
+5.6 Window not settled on a wide split
+--------------------------------------
+
+The output starts from chop state 1, half the split away from its mean,
+and at slow the filter takes about 36 % of the error off in a period. Over
+periods 12 to 16, nine of the first ten dies at slow left 38 µV to 206 µV
+in the window's mean with the first PMOS switches, and 53 µV to 288 µV
+without them, against the 30 µV of the settled row, and only the die with
+a split of 1.6 mV met it. The ripple of a wide split included the
+decay (305 µV on sample 10, whose last whole period alone spanned
+175 µV). The slow rows on sampled dies therefore run 97 clock pulses
+instead of 73 and judge periods 18 to 22, the last four whole periods of
+the run. Every other ``tran`` run keeps 73 pulses and periods 12 to 16.
+With 105 pulses, samples 2, 3, 6 and 8 stopped at 123.125 µs, the 99th
+clock edge, with "timestep too small" at an inner node of the bench's
+clock buffer, after about 1 700 s of analysis each, while the other six
+ran to 140 µs. All ten passed every edge before it, so the rows stop the
+clock after its 97th pulse.
+
+5.7 Ripple spread on wide splits
+--------------------------------
+
+The share still leaves a dip on HOLD when its two paths conduct unequally,
+and the minimum NMOS carries about 10 mV of threshold mismatch. In the
+``filter`` bench with an 89 mV square wave at slow, sixteen mismatch
+samples of the schematic filter, its tracking NMOS then 0.3 µm long, gave
+108 µV to 672 µV of ripple. Four changes were tried in that copy. Share
+PMOS of 1.38 µm gave 100 µV to
+396 µV, but in the extracted filter its larger junctions on the IN well
+carried the chop swing onto HOLD and raised the nominal ripple at that
+square wave from 164 µV to 388 µV. A third share switch between N1 and N2
+gave 71 µV to 318 µV. Share PMOS in a well of their own on HOLD gave
+103 µV to 619 µV. An output resistor four times longer gave 52 µV to
+95 µV with a 26 mV square wave, against 62 µV to 219 µV, but the output
+converged about five times more slowly. None was kept. The ten dies of the
+slow rows meet 300 µV, and dies with a split near 90 mV at slow are
+spread widely about it.

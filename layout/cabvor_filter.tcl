@@ -13,10 +13,21 @@ set switches {
     XMDO1  XMDO2  0.15    SHB   HOLD   HOLD
     XMH1   XMH2   0.3     SH    HOLD   N1
     XMDH1  XMDH2  0.15    SHB   N1     N1
-    XMD1   XMD2   0.15    S1B   N1     N1
-    XMS1   XMS2   0.3     S1    N1     IN
+    XMD1   XMD2   0.23    S1B   N1     N1
+    XMS1   XMS2   0.46    S1    N1     IN
 }
 set switch_width  0.15
+
+# PMOS beside each NMOS above it, in the same columns, all 0.3 um long
+#          left   right  width  gate  inner  outer
+set pmos_switches {
+    XPDO1  XPDO2  0.23   SH    HOLD   HOLD
+    XPH1   XPH2   0.46   SHB   HOLD   N1
+    XPDH1  XPDH2  0.23   SH    N1     N1
+    XPD1   XPD2   0.23   S1    N1     N1
+    XPS1   XPS2   0.46   S1B   N1     IN
+}
+set pmos_length   0.3
 set mirrored_nets {N1 N2 S1 S2 S1B S2B}
 set first_edge    3.555
 set switch_gap    1.0
@@ -50,8 +61,10 @@ set port_order {VDD VSS IN OUT S1 S2 SH}
 # ----------------------------------------------------------------------------
 # Floorplan heights
 # ----------------------------------------------------------------------------
-# From the bottom: the ring, the resistor bars, the gate tracks, the switch
-# row with the inverters, the drain tracks and the capacitor row.
+# From the bottom: the ring, the resistor bars, the gate tracks, the NMOS
+# row with the inverters, the drain tracks, the PMOS row in its n-well, the
+# PMOS gate tracks and the capacitor row. The n-well is tied to IN and keeps
+# 1.8 um from the inverters' wells on VDD.
 set ring_left    -53.0
 set ring_right   53.0
 set ring_bottom  0.0
@@ -59,7 +72,11 @@ set bars_y       4.0
 set device_y     11.5
 set cell_y       [expr {$device_y - 1.9}]
 set gate_pad_y   [expr {$device_y - 0.75}]
-set plate_bottom [expr {$device_y + 6.5}]
+set pmos_y       [expr {$device_y + 5.75}]
+set pmos_pad_y   [expr {$pmos_y + 0.9}]
+set well_bottom  [expr {$pmos_y - 1.05}]
+set well_top     [expr {$pmos_y + 1.6}]
+set plate_bottom [expr {$device_y + 13.0}]
 set drop_y       [expr {$plate_bottom - 1.5}]
 set ring_top     [expr {$plate_bottom + 32 + 1.2 + 2.0}]
 
@@ -76,7 +93,28 @@ set tracks [dict create \
     S1B   [expr {$device_y - 3.2}] \
     SHB   [expr {$device_y - 3.2}] \
     S2B   [expr {$device_y - 3.2}] \
+    SH_P  [expr {$well_top + 0.8}] \
+    SHB_P [expr {$well_top + 1.4}] \
+    S1_P  [expr {$well_top + 2.0}] \
+    S2_P  [expr {$well_top + 2.0}] \
+    S1B_P [expr {$well_top + 2.6}] \
+    S2B_P [expr {$well_top + 2.6}] \
 ]
+
+# Every gate net reaches its PMOS track on Metal4 and crosses the drain
+# tracks once, away from the drain risers. S1 and S1B cross beyond the
+# outer inverters. SH crosses left of the axis and SHB right of it at the
+# same distance, so HOLD sees the two share lines alike and their edges
+# cancel there. Each offset is from the outer inverter or from the axis.
+#          net   side  from   offset
+set gate_links {
+    S1     -1    outer  1.3
+    S1     1     outer  1.3
+    S1B    -1    outer  1.9
+    S1B    1     outer  1.9
+    SH     -1    axis   2.4
+    SHB    1     axis   2.4
+}
 
 # ----------------------------------------------------------------------------
 # Drawing helpers
@@ -145,10 +183,17 @@ proc track {net x} {
 # space to the widened drain pads, so the gates are drawn without it and
 # get their own contact further down.
 set switch_cell {}
+set pmos_cell {}
 foreach {left_name right_name length gate inner outer} $switches {
     if {[dict exists $switch_cell $length]} continue
     dict set switch_cell $length [magic::gencell_makecell sg13g2::sg13_lv_nmos \
         w $switch_width l $length nf 1 guard 0 conn_gates 1 topc 0 botc 0 \
+        viagate 0 doports 0]
+}
+foreach {left_name right_name width gate inner outer} $pmos_switches {
+    if {[dict exists $pmos_cell $width]} continue
+    dict set pmos_cell $width [magic::gencell_makecell sg13g2::sg13_lv_pmos \
+        w $width l $pmos_length nf 1 guard 0 conn_gates 1 topc 0 botc 0 \
         viagate 0 doports 0]
 }
 foreach {name width length x} $capacitors {
@@ -169,11 +214,13 @@ box values 0 0 0 0
 # Switches
 # ----------------------------------------------------------------------------
 set edge $first_edge
+set centres {}
 foreach {left_name right_name length gate inner outer} $switches {
     set contact [expr {$length / 2.0 + 0.22}]
     set half    [expr {$contact + 0.15}]
     set centre  [expr {$edge + $half}]
     set edge    [expr {$centre + $half + $switch_gap}]
+    lappend centres $centre
 
     foreach side {-1 1} {
         set x [expr {$side * $centre}]
@@ -202,6 +249,61 @@ foreach {left_name right_name length gate inner outer} $switches {
     }
 }
 set outer_inverter [expr {$edge - $switch_gap + $inverter_gap + 0.72}]
+
+# ----------------------------------------------------------------------------
+# PMOS row
+# ----------------------------------------------------------------------------
+# Strips come down on Metal2 to the drain tracks that the NMOS row shares,
+# and gates go up to their own tracks above the well.
+set contact [expr {$pmos_length / 2.0 + 0.22}]
+foreach {left_name right_name width gate inner outer} $pmos_switches centre $centres {
+    foreach side {-1 1} {
+        set x [expr {$side * $centre}]
+        set nets [list $inner $outer]
+        if {$side > 0} {set nets [string map $mirrored_nets $nets]}
+        lassign $nets inner_net outer_net
+        set gate_net ${gate}_P
+        if {$side > 0} {set gate_net [string map $mirrored_nets $gate_net]}
+        place [dict get $pmos_cell $width] $x $pmos_y
+
+        foreach offset [list [expr {-$side * $contact}] [expr {$side * $contact}]] \
+                net [list $inner_net $outer_net] {
+            set sd_x [expr {$x + $offset}]
+            rect m1 [expr {$sd_x - 0.15}] [expr {$pmos_y - 0.16}] [expr {$sd_x + 0.15}] [expr {$pmos_y + 0.16}]
+            vwire m2 $sd_x $pmos_y [dict get $tracks $net] 0.2
+            track $net $sd_x
+        }
+
+        rect poly [expr {$x - $pmos_length / 2.0}] [expr {$pmos_y + 0.2}] [expr {$x + $pmos_length / 2.0}] $pmos_pad_y
+        square pc $x $pmos_pad_y 0.16
+        square poly $x $pmos_pad_y 0.3
+        rect m1 [expr {$x - 0.15}] [expr {$pmos_pad_y - 0.18}] [expr {$x + 0.15}] [expr {$pmos_pad_y + 0.18}]
+        via via1 $x $pmos_pad_y
+        vwire m2 $x $pmos_pad_y [dict get $tracks $gate_net] 0.2
+        track $gate_net $x
+    }
+}
+
+# gate links on Metal4 across the drain tracks
+foreach {net side from offset} $gate_links {
+    if {$side > 0} {set net [string map $mirrored_nets $net]}
+    set x [expr {$side * ($from eq "outer" ? $outer_inverter + $offset : $offset)}]
+    vwire m4 $x [dict get $tracks $net] [dict get $tracks ${net}_P]
+    foreach key [list $net ${net}_P] {
+        via via3 $x [dict get $tracks $key]
+        dict lappend track_xs $key $x
+    }
+}
+
+# n-well with its tie ring on IN, joined to the IN track on both sides
+set well_edge [expr {[lindex $centres end] + 1.4}]
+box values [expr {-$well_edge}] $well_bottom $well_edge $well_top
+sg13g2::nwell_draw
+foreach x {-1.5 1.5} {
+    via via1 $x $well_bottom
+    vwire m2 $x $well_bottom [dict get $tracks IN] 0.2
+    track IN $x
+}
 
 # ----------------------------------------------------------------------------
 # Inverters
@@ -260,7 +362,7 @@ foreach {name width length x} $capacitors {
     }
 }
 
-set n1_drop -19.5
+set n1_drop -23.5
 plate_drop $n1_drop
 plate_drop [expr {-$n1_drop}]
 plate_drop 0.0
@@ -295,8 +397,15 @@ dict lappend track_xs HOLD 0.0
 # ----------------------------------------------------------------------------
 # Tracks
 # ----------------------------------------------------------------------------
+# A track of one point is widened to the Metal3 minimum area.
 dict for {net xs} $track_xs {
-    hwire m3 [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] [dict get $tracks $net]
+    set low  [tcl::mathfunc::min {*}$xs]
+    set high [tcl::mathfunc::max {*}$xs]
+    if {$high - $low < 0.6} {
+        set low  [expr {$low - 0.3}]
+        set high [expr {$high + 0.3}]
+    }
+    hwire m3 $low $high [dict get $tracks $net]
 }
 
 # ----------------------------------------------------------------------------

@@ -284,8 +284,9 @@ def plot_histogram(sets, plots):
 # Sections
 # ----------------------------------------------------------------------------
 def corner_value(values, row, corner):
+    """The row's value at a corner, whose name may be followed by the row's conditions."""
     for where, value, _ in values.get(row, []):
-        if where == corner or where.startswith(corner + ","):
+        if re.split(r"[ ,]", where)[0] == corner:
             return number(value)
     return ""
 
@@ -375,7 +376,9 @@ def main(argv=None):
             ["VSS", "0 V", "ground and substrate"],
             ["CLK", "800 kHz", "chop clock, divided into 200 kHz chop phases"],
             ["RST_N", "VSS or VDD", "low holds chop state 1 with VREF following VRAW"],
-            ["TRIM0 to TRIM5", "VSS or VDD", "temperature-coefficient trim of R1, code 0 to 63, held static"],
+            ["TRIM0 to TRIM5", "VSS or VDD", "temperature-coefficient trim of R1, code 0 to 63, held static; "
+             "code 32 is the code before trim and every untrimmed figure is given there; the level moves "
+             "with the code"],
             ["VREF", "0.5 V", "output, for 2 pF and the gate of a p-input stage"],
         ]),
         "",
@@ -383,13 +386,15 @@ def main(argv=None):
         "",
         "The rows of the specification are given below at the three sign-off corners "
         f"({', '.join(f'{c}: {t}' for c, t in CORNER_TEXT.items())}). Averaged VREF is the mean of the "
-        "DC solutions in the two static chop states. The status is the one that signoff gave. It says "
+        "DC solutions in the two static chop states. Every figure but the temperature coefficient after trim "
+        "is taken at trim code 32, the code before trim. The status is the one that signoff gave. It says "
         "'on the schematic' whenever any cell of a bench is simulated from its schematic, which here "
         "holds only for the kit cells of the benches and of the synthesised phase logic.",
         "",
         rows_table(rows, values, status, binding),
         "",
-        "The next table gives the rows that the design adds to the specification, from the same run.",
+        "The next table gives the rows that the design adds to the specification, from the same run, at "
+        "code 32 except the supply rejection at codes 0 and 63.",
         "",
         rows_table(rows, values, status, project),
         "",
@@ -397,7 +402,7 @@ def main(argv=None):
         "",
         "At nominal the two chop states are equal, so the chop, trim and start-up rows are repeated on "
         "fixed-seed mismatch dies of the six extracted blocks, each of which must hold. The table gives "
-        "every die.",
+        "every die, at code 32 except the rows of the trim search.",
         "",
         sampled_table(rows, values, status, sampled),
         "",

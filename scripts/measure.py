@@ -104,6 +104,14 @@ def settling_time(times, values, final, tolerance, start):
     return max(entry, start) - start
 
 
+def last_window(starts, periods, skipped):
+    """Index of the first of the last periods whole periods, with at least skipped periods before it."""
+    first = len(starts) - periods - 1
+    if periods < 1 or first < skipped:
+        raise MeasureError(f"{len(starts) - 1} whole periods leave no window of {periods} after {skipped}")
+    return first
+
+
 def residue(times, values, starts, first, periods, shrink):
     """Error left in the mean of periods first .. first+periods, for an error that shrinks geometrically.
 

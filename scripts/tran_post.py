@@ -29,11 +29,11 @@ def main():
     supply = max(max(ph1), max(ph2))
     level = supply / 2
 
-    # Static state 1 is the reset operating point, static state 2 the end of the run.
+    # Static state 1 is the reset operating point, static state 2 the end of the
+    # run. The window is the last four whole chop periods.
     starts = measure.crossings(time, ph1, level, rising=True)
-    if len(starts) < SKIP_PERIODS + WINDOW_PERIODS + 1:
-        raise measure.MeasureError(f"only {len(starts)} chop periods were run")
-    begin, end = starts[SKIP_PERIODS], starts[SKIP_PERIODS + WINDOW_PERIODS]
+    first = measure.last_window(starts, WINDOW_PERIODS, SKIP_PERIODS)
+    begin, end = starts[first], starts[first + WINDOW_PERIODS]
     last_edge = max(measure.crossings(time, ph2, level, rising=True))
     if not (ph2[-1] > level > ph1[-1]):
         raise measure.MeasureError("the clock did not stop in chop state 2")
@@ -51,7 +51,7 @@ def main():
     pin = measure.mean(time, plot["i(vpin)"], begin, end)
 
     # The window's mean against the periods before it, with the filter's worst shrink
-    residue = measure.residue(time, vref, starts, SKIP_PERIODS, WINDOW_PERIODS, SHRINK)
+    residue = measure.residue(time, vref, starts, first, WINDOW_PERIODS, SHRINK)
 
     # VRAW just before each tracking window closes, against its static value. On
     # the edge itself VRAW carries the kick of the sample switch.

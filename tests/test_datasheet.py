@@ -23,11 +23,15 @@ def test_values_by_row(tmp_path):
     (tmp_path / "spec" / "values.csv").write_text(
         "row,where,value,unit,netlist\n"
         "psr_dc,tt,56.2,dB,schematic\n"
-        "psr_dc,slow,51.6,dB,schematic\n")
+        "psr_dc,slow,51.6,dB,schematic\n"
+        "filter_offset_wide,slow centre=0.536 swing=0.09,-0.03,mV,schematic\n"
+        "filter_offset_wide,slow_hot centre=0.536 swing=0.09,0.2,mV,schematic\n")
     values = datasheet.read_values(tmp_path)
     assert values["psr_dc"] == [("tt", 56.2, "dB"), ("slow", 51.6, "dB")]
     assert datasheet.corner_value(values, "psr_dc", "slow") == "51.60"
     assert datasheet.corner_value(values, "psr_dc", "fast") == ""
+    assert datasheet.corner_value(values, "filter_offset_wide", "slow") == "-0.03"
+    assert datasheet.corner_value(values, "filter_offset_wide", "tt") == ""
 
 
 def test_missing_or_garbled_values_fail(tmp_path):

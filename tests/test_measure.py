@@ -131,6 +131,21 @@ def test_residue_of_a_geometric_decay(error):
     assert measure.residue(times, values, starts, first, periods, 0.5) < expected / 2
 
 
+def test_last_window_ends_at_the_last_period():
+    starts = [8.14e-6 + 5e-6 * index for index in range(17)]
+    assert measure.last_window(starts, 4, 12) == 12
+    longer = [8.14e-6 + 5e-6 * index for index in range(25)]
+    assert measure.last_window(longer, 4, 12) == 20
+
+
+def test_last_window_needs_the_skipped_periods():
+    starts = [5e-6 * index for index in range(16)]
+    with pytest.raises(MeasureError):
+        measure.last_window(starts, 4, 12)
+    with pytest.raises(MeasureError):
+        measure.last_window(starts, 0, 0)
+
+
 def test_residue_needs_whole_periods_and_a_shrink():
     times, values, starts = decaying_steps(1e-3, 0.75)
     with pytest.raises(MeasureError):

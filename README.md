@@ -49,7 +49,7 @@ The ports of the top level `cabvor` are listed below.
 | VSS | 0 V | ground and substrate |
 | CLK | 800 kHz | chop clock, one chop period is four clock periods |
 | RST_N | VSS or VDD | low holds chop state 1 with S1 and SH high, so VREF follows VRAW |
-| TRIM0..TRIM5 | VSS or VDD | temperature-coefficient trim of R1, code 0 to 63, static; the level moves with it only as a side effect |
+| TRIM0..TRIM5 | VSS or VDD | temperature-coefficient trim of R1, code 0 to 63, static; code 32 is the code before trim and every untrimmed figure is given there; the level moves with the code |
 | VREF | 0.5 V | load of 2 pF and one error-amplifier input gate |
 
 ## 2 Results
@@ -198,7 +198,7 @@ The floorplan and matching of each block are listed below.
 | `cabvor_core` | device row on the left, resistor array on the right, the 6 pF node A plate left of the ring | DTMOST pair as one common-centroid cell (dummy X X Y Y Y Y X X dummy) in an n-well ring; X switches mirrored onto Y switches; 1 µm by 21 µm rppd units in two rows, the lower row turned by 180°, two dummies at each end |
 | `cabvor_mirror` | one row of 24 columns at a 10.36 µm pitch, each column a drain half, the VG bar, a source half and the bent source resistor above it | order D, A×8, O, B, R, R, B, O, A×8, D, so branch B, the R3 branch, the OTA bias and branch A all share the array centre; drains chosen by a connectivity table; dummy units at both ends; one n-well with an N+ ring at VDD |
 | `cabvor_ota` | resistor bars at the bottom, NMOS row, a Metal3 channel of one track a net, PMOS row, the 44 µm Miller plate at the right | input pair as dummy A B B A dummy in its own n-well on TAIL inside a p+ guard ring; load pair as A B B A with the cascodes and sinks beside it; choppers and switches mirrored; the pair nets on mirrored tracks of equal span |
-| `cabvor_filter` | C1, the hold capacitor and C2 in one row, the switches and dummies below, the output resistor as four bars at the bottom | C1 and C2 mirror images about the block's axis, each with the ring outside and the hold capacitor inside; each switch beside its dummy on the node they share |
+| `cabvor_filter` | C1, the hold capacitor and C2 in one row, the PMOS switches in an n-well on IN below it, the drain tracks, the NMOS switches and inverters, the output resistor as four bars at the bottom | C1 and C2 mirror images about the block's axis, each with the ring outside and the hold capacitor inside; each PMOS above its NMOS in the same column, each switch beside its dummy on the node they share; SH crosses the drain tracks left of the axis and SHB right of it at the same distance, and S1 and S1B beyond the outer inverters |
 | `cabvor_startup` | one device row with Metal3 channels above and below, the 2400 µm resistor as twelve bars at the top | the eight mirror-unit copies as two equal cells side by side; comparator pair, hysteresis switch and replica each in a well of their own net |
 | `cabvor_swapdrv` | four equal tiles at a 3.6 µm pitch, GXA and GYF on PH1, GYA and GXF on PH2 | the four paths drawn alike, each input line over both tiles of its phase |
 
