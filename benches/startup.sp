@@ -29,11 +29,14 @@ VSS   VSS   0  0
 * ----------------------------------------------------------------------------
 * Clock, reset released with the rail, trim code
 * ----------------------------------------------------------------------------
-* The clock source keeps its full swing while the rail ramps, as a clock
-* from an always-on domain would. It switches in 0.2 ns and the kit buffer
+* The clock swings with the ramped rail, as a clock from an oscillator on
+* the same supply would: a unit pulse scaled by VDD. With a full-swing
+* clock above the ramping rail, a sampled die at slow stopped inside the
+* ramp with "timestep too small". It switches in 0.2 ns and the kit buffer
 * shapes the edge, since slower source edges stopped ngspice at a clock
 * edge with "timestep too small".
-VCLK   CLKRAW 0 PULSE(0 {vdd} {tclk+0.625u} 0.2n 0.2n 0.6248u 1.25u)
+VCLKU  CLKU   0 PULSE(0 1 {tclk+0.625u} 0.2n 0.2n 0.6248u 1.25u)
+BCLK   CLKRAW 0 V = {V(VDD)*V(CLKU)}
 VRST   RSTRAW 0 PWL(0 0 {trst+0.1n} 0 {trst+0.3n} {vdd})
 XBCLK  CLK  CLKRAW VDD VSS sg13g2_buf_1
 XBRST  RST_N RSTRAW VDD VSS sg13g2_buf_1

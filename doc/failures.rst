@@ -898,7 +898,8 @@ swings with the ramped rail, as a clock from the same supply domain
 would, settled in 51.354 µs to 0.53703 V (837 s of CPU). A 5 ns maximum
 step with the clock kept at full swing, as from an always-on domain,
 settled in 51.359 µs to the same 0.53703 V (966 s of CPU). The bench
-keeps its always-on clock and takes the 5 ns step.
+took the 5 ns step with the always-on clock then, and now takes both
+(note 6.2).
 
 4.12 Open-loop start-up sweep point without a DC solution
 ---------------------------------------------------------
@@ -1083,3 +1084,54 @@ gave 71 µV to 318 µV. Share PMOS in a well of their own on HOLD gave
 converged about five times more slowly. None was kept. The ten dies of the
 slow rows meet 300 µV, and dies with a split near 90 mV at slow are
 spread widely about it.
+
+6 Benches lost in the clean-clone CI
+====================================
+
+The clean-clone CI run of commit d0ed83a on this machine ended SIGNOFF
+PASS on the six block configurations and lost two benches of the whole
+reference. The notes below come from single-bench runs (``signoff sim``)
+and from copies of that CI run's start-up deck, run alone.
+
+6.1 Trim search that fell back to a transient operating point
+-------------------------------------------------------------
+
+The trim search ran one temperature sweep for each code and chop state,
+128 a die, and ngspice solves the first point of every dc sweep afresh
+from the hints, with gmin and then source stepping when Newton fails. On
+the nominal die at tt the sweep of code 40 in state 0 lost both and fell
+back to a transient start, which the search voids. Each state is now one
+nested dc analysis: VCODE steps the code from 0 to 63 and back to 0 inside
+and the temperature steps outside, so every point starts from the one
+before, and the first point at each new temperature is at the code where
+the last one ended. Only the first point of a state, and the points where
+Newton from the point before fails (none to three a die), solve afresh.
+A first version that stepped the codes upward only, and so restarted each
+temperature from code 63 at code 0, fell back to a transient start on
+slow sample 3, with Newton's limit for a sweep point raised from 50 to 500
+iterations too. In single-bench runs of the final version at tt, slow and
+fast, on the nominal die and five samples each, no point fell back. The
+two passes of a code differ by at most 28 µV of VRAW and are averaged.
+The best codes at tt are those of the CI run, and the five sampled
+coefficients moved by at most 0.014 ppm/°C. A die takes about 90 s
+against about 1 480 s.
+
+6.2 Start-up stopped inside the ramp on a sampled die
+-----------------------------------------------------
+
+Slow sample 2 of ``startup`` stopped at 11.66 µs, inside the 20 µs ramp
+with VDD at about 0.63 V, with "timestep too small" at an inner node of
+the bench's clock buffer. A copy of the deck run alone stopped at the same
+time, and so did one with Newton's limit for a time point raised from 10
+to 100 iterations, so the stop repeats and is no iteration limit. A copy
+with ``trtol=1`` and one with the clock swinging with the ramped rail both
+ran past that time, and were stopped soon after it, unfinished. The bench
+now takes its clock from the ramped rail, as from an oscillator on the
+same supply: a unit pulse scaled by VDD, through the same kit buffer. In
+single-bench runs of that bench all five start-up runs ran to their end
+(about 2 200 s of analysis each, five at once on eight cores): the
+nominal die settled in 40.1 µs, 46.6 µs and 33.8 µs to 0.5051 V,
+0.5369 V and 0.4665 V at tt, slow and fast, and the two sampled dies at
+slow in 46.5 µs and 48.8 µs. A CI run of commit d0ed83a on another machine
+also lost the nominal start-up at fast, which ran to its end here; only
+the summary of that run was read, not its log.

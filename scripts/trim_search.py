@@ -24,37 +24,24 @@ DECK = """cabvor trim search
 
 .param vdd   = {vdd}
 .param state = 1
-.param code  = 0
+.param code  = -1
 .include {root}/benches/static.spice
 
-* The code and state sources are altered in place, with no reset, so the
-* circuit is parsed once and keeps one mismatch draw. Each sweep's plot is
-* destroyed once printed, since the 128 plots of a die held 3.5 GB.
+* Each state is one nested dc analysis, the codes up and down inside and
+* the five temperatures outside, so every point starts from the one before
+* and only the first point of a state solves an operating point from the
+* hints. The
+* state source is altered in place, with no reset, so the circuit is parsed
+* once and keeps one mismatch draw.
 .control
 set num_threads=1
 option noinit
-foreach c {codes}
-  let code = $c
-  let bits = vector(6)
-  let k = 0
-  while k < 6
-    let bits[k] = floor(code/2^k) - 2*floor(code/2^(k+1))
-    let k = k + 1
-  end
-  let level = {vdd}*bits
-  alter vc0 dc = level[0]
-  alter vc1 dc = level[1]
-  alter vc2 dc = level[2]
-  alter vc3 dc = level[3]
-  alter vc4 dc = level[4]
-  alter vc5 dc = level[5]
-  foreach s 1 0
-    let state = {vdd}*$s
-    alter vstate dc = state
-    dc temp {tstart} {tstop} {tstep}
-    print v(vraw) > sweep_{{$c}}_{{$s}}.txt
-    destroy all
-  end
+foreach s 1 0
+  let state = {vdd}*$s
+  alter vstate dc = state
+  dc vcode 0 {last} 1 temp {tstart} {tstop} {tstep}
+  print v(vraw) > sweep_{{$s}}.txt
+  destroy all
 end
 rusage all
 .endc
@@ -73,17 +60,28 @@ def environment(name):
 
 
 def read_sweep(path):
-    """Temperature and VRAW columns of one printed sweep."""
+    """Curves of one printed state: code to (temperatures, VRAW on the way up, VRAW on the way down)."""
     if not path.is_file():
         raise measure.MeasureError(f"{path.name} was not written")
     rows = []
     for line in path.read_text().splitlines():
         fields = line.split()
         if len(fields) == 3 and re.fullmatch(r"\d+", fields[0]):
-            rows.append((float(fields[1]), float(fields[2])))
-    if len(rows) != len(TEMPERATURES):
-        raise measure.MeasureError(f"{path.name} holds {len(rows)} points, not {len(TEMPERATURES)}")
-    return [row[0] for row in rows], [row[1] for row in rows]
+            rows.append((int(fields[0]), float(fields[1]), float(fields[2])))
+    span = 2 * len(CODES)
+    if len(rows) != span * len(TEMPERATURES):
+        raise measure.MeasureError(f"{path.name} holds {len(rows)} points, not {span * len(TEMPERATURES)}")
+    curves = {code: ([], [], []) for code in CODES}
+    for index, step, value in rows:
+        if round(step) != index % span:
+            raise measure.MeasureError(f"{path.name} point {index} is at step {step}")
+        up = index % span < len(CODES)
+        code = index % span if up else span - 1 - index % span
+        temperatures, rising, falling = curves[code]
+        if up:
+            temperatures.append(TEMPERATURES[index // span])
+        (rising if up else falling).append(value)
+    return curves
 
 
 def slope(temperatures, values):
@@ -97,7 +95,7 @@ def main():
     folder = Path(environment("SIGNOFF_DIR"))
     step = (TEMPERATURES[-1] - TEMPERATURES[0]) / (len(TEMPERATURES) - 1)
     deck = DECK.format(header=environment("SIGNOFF_HEADER"), netlist=environment("SIGNOFF_NETLIST"),
-                       root=ROOT, vdd=environment("SIGNOFF_VDD"), codes=" ".join(map(str, CODES)),
+                       root=ROOT, vdd=environment("SIGNOFF_VDD"), last=2 * len(CODES) - 1,
                        tstart=TEMPERATURES[0], tstop=TEMPERATURES[-1] + step / 10, tstep=step)
     (folder / "trim.sp").write_text(deck)
     with open(folder / "trim.log", "w") as log:
@@ -107,11 +105,15 @@ def main():
             or op_check.FALLBACK in text:
         sys.exit(f"trim_search: ngspice failed, see {folder / 'trim.log'}")
 
-    curves, slopes = {}, []
+    first, second = read_sweep(folder / "sweep_1.txt"), read_sweep(folder / "sweep_0.txt")
+    curves, slopes, split = {}, [], 0.0
     for code in CODES:
-        temperatures, first = read_sweep(folder / f"sweep_{code}_1.txt")
-        _, second = read_sweep(folder / f"sweep_{code}_0.txt")
-        average = [(a + b) / 2 for a, b in zip(first, second)]
+        temperatures = first[code][0]
+        states = [[(up + down) / 2 for up, down in zip(*first[code][1:])],
+                  [(up + down) / 2 for up, down in zip(*second[code][1:])]]
+        for sweep in (first, second):
+            split = max([split] + [abs(up - down) for up, down in zip(*sweep[code][1:])])
+        average = [(a + b) / 2 for a, b in zip(*states)]
         curves[code] = (temperatures, average)
         slopes.append(slope(temperatures, average))
 
@@ -123,6 +125,7 @@ def main():
     print(f"tc_code0_ppm = {measure.box_tc_ppm(*curves[0]):.3f}")
     print(f"tc_code63_ppm = {measure.box_tc_ppm(*curves[63]):.3f}")
     print(f"tc_reversals = {reversals}")
+    print(f"sweep_split_uv = {split * 1e6:.3f}")
     print(f"tc_ppm = {tc:.3f}")
 
 

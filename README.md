@@ -103,9 +103,9 @@ lagged node A after the start-up's release (notes 3.9 and 3.10 of
 `doc/failures.rst`). A 6 pF capacitor on node A brings the two time
 constants closer, and the start-up now settles at every corner and on both
 sampled dies (notes 3.17 and 3.18). The start-up deck runs with
-`abstol=1e-13`, a 1 TΩ shunt on every node and a 5 ns maximum step,
-without which runs stopped with "timestep too small" (notes 3.18 and
-4.11). The shunt moved the final VREF of a
+`abstol=1e-13`, a 1 TΩ shunt on every node, a 5 ns maximum step and a
+clock that swings with the ramped rail, without which runs stopped with
+"timestep too small" (notes 3.18, 4.11 and 6.2). The shunt moved the final VREF of a
 sampled die by 0.11 mV. An earlier schematic run had shown a
 5.02 mV sigma at slow and no crossover at fast. There two dies took
 ngspice's transient fallback for the operating point and the stab bench
