@@ -48,13 +48,14 @@ Command: ``signoff sim signoff/cabvor.toml switch --corner slow`` and
 2 Ripple filter
 ===============
 
-``benches/filter.sp`` drives ``cabvor_filter`` through 500 kΩ from a ±10 mV,
-200 kHz square wave around 0.5 V. The sample and share pulses come from
-sources through kit buffers at the timing of the phase logic. The bench
-counts the periods that the output needs to come within 1 % of its settled
-value. The filter is simulated from its schematic, with the 100 kΩ output
-resistor of failures note 3.5, in the CI run of commit a7f528d. The table
-gives the results.
+``benches/filter.sp`` drives ``cabvor_filter`` through 500 kΩ from a
+200 kHz square wave, 20 mV wide around 0.5 V unless a row sets its swing
+and centre. The sample and share pulses come from sources through kit
+buffers at the timing of the phase logic. The bench counts the periods
+that the output needs to come within 1 % of its settled value and
+compares the mean output of the last period with the mean of its input.
+The filter is simulated from its extracted layout (capacitance only), in
+the CI run of commit 15a53fd. The table gives the results.
 
 .. list-table::
    :header-rows: 1
@@ -68,17 +69,28 @@ gives the results.
      - 10
      - ``filter_periods``, at most 20 at slow
    * - Mean output less mean input
-     - 0.019 mV
-     - 0.010 mV
+     - -0.074 mV
+     - -0.018 mV
      - ``filter_offset``, within ±0.3 mV at fast
-   * - Step at each share
-     - -0.029 mV
-     - -0.024 mV
-     - none
    * - Ripple, peak to peak
-     - 64.2 µV
-     - 50.9 µV
+     - 59.4 µV
+     - 54.6 µV
      - none
+   * - Mean output less mean input, 90 mV around 0.536 V
+     - -0.030 mV
+     -
+     - ``filter_offset_wide``, within ±0.3 mV at slow
+   * - Ripple, 90 mV around 0.536 V
+     - 164.2 µV
+     -
+     - ``filter_ripple_wide``, at most 300 µV at slow
+
+The same bench on the extracted filter of commit d0ed83a at the five
+crossings of ``benches/crossings.toml`` (``signoff sim
+benches/crossings.toml filter --samples 0``) gave 10 periods everywhere,
+-0.042 mV to -0.072 mV of mean offset and 49 µV to 66 µV of ripple with
+the 20 mV square wave, and -0.002 mV to -0.053 mV and 140 µV to 178 µV
+with the 90 mV one.
 
 Command: ``signoff sim signoff/cabvor.toml filter --corner slow`` and
 ``--corner fast``.

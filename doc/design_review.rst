@@ -337,8 +337,10 @@ row or run that covers it.
        5 ns step. Every configuration starts at once in ``.ci/run``, and
        the log gives the CPU time of every ngspice run, read from
        ``/proc`` while it runs, since ngspice logs wall-clock time. CI
-       still takes 32 min. Three recorded attempts to cut it failed
-       (failures note 4.13), and the CI time stands in the pending list.
+       took 32 min then, and takes 95 min with the ten chopped runs on
+       sampled dies at slow of H-5. Three recorded attempts to cut it
+       failed (failures note 4.13), and the CI time stands in the pending
+       list.
      - the CI log's time and its CPU time of the longest bench run
    * - H-1
      - The mirror's and filter's planted circuit faults patched only the

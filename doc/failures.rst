@@ -990,7 +990,10 @@ HOLD at every share.
 Every tracking and share switch now has a PMOS beside it, 0.46 µm wide and
 0.3 µm long, with its n-well on IN and a dummy of half its width on each
 side that the NMOS has one. The pair has 40 kΩ to 45 kΩ from 0.46 V to
-0.58 V at slow.
+0.58 V at slow. In the CI run of commit 15a53fd the first ten dies at slow,
+over the last four whole periods of 97 clock pulses, gave settled means of
+-0.54 mV to +0.23 mV against averaged VREF and 62 µV to 268 µV of ripple;
+sample 10, with its states 88.4 mV apart, gave -0.54 mV and 218 µV.
 
 5.2 PMOS well on VDD
 --------------------
@@ -1135,3 +1138,16 @@ nominal die settled in 40.1 µs, 46.6 µs and 33.8 µs to 0.5051 V,
 slow in 46.5 µs and 48.8 µs. A CI run of commit d0ed83a on another machine
 also lost the nominal start-up at fast, which ran to its end here; only
 the summary of that run was read, not its log.
+
+6.3 A die of make mc at slow without a DC solution
+--------------------------------------------------
+
+In ``make mc`` at commit 15a53fd, die 215 at slow lost its operating point
+in chop state 2: dynamic gmin stepping, true gmin stepping and source
+stepping all failed from the dc bench's hints, and ngspice took the end of
+its transient fallback, which the bench voids. State 1 of that die, and
+both states of the other 299 dies at slow and 300 at tt, found a DC
+solution. ``make mc`` is no CI target, so the die is left out of the
+sigma, and the datasheet names it. No change was tried; the dc bench
+solves each state afresh from the hints, as the trim search did before
+note 6.1.

@@ -22,7 +22,9 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
+import op_check  # noqa: E402
 import rawfile  # noqa: E402
+import trim_search  # noqa: E402
 
 CORNERS = ("tt", "slow", "fast")
 CORNER_TEXT = {
@@ -178,9 +180,12 @@ def plot_temperature(run, plots):
         folder = need(run / "spec" / "trim" / corner)
         code = int(printed(folder / "command.log", "trim_code"))
         codes[corner] = code
-        _, temperature, first = table_columns(folder / f"sweep_{code}_1.txt")
-        _, _, second = table_columns(folder / f"sweep_{code}_0.txt")
-        average = [500 * (a + b) for a, b in zip(first, second)]
+        try:
+            first, second = (trim_search.read_sweep(folder / f"sweep_{state}.txt")[code] for state in (1, 0))
+        except measure.MeasureError as error:
+            raise DatasheetError(f"{folder}: {error}") from error
+        temperature = first[0]
+        average = [250 * sum(levels) for levels in zip(*first[1:], *second[1:])]
         axes.plot(temperature, average, marker="o", label=f"{corner}, code {code}")
     axes.set_xlabel("temperature (°C)")
     axes.set_ylabel("averaged VREF (mV)")
@@ -256,12 +261,28 @@ def plot_chop(run, plots, die):
 
 
 def mc_values(folder):
-    values = []
+    """Averaged VREF of each sampled die, and the dies left out because their
+    operating point is ngspice's transient fallback rather than a DC solution."""
+    values, lost = [], []
     for log in sorted(need(Path(folder) / "spec" / "dc").glob("*_sample_*/run.log")):
+        try:
+            op_check.check_log(log)
+        except ValueError:
+            lost.append(int(log.parent.name.rsplit("_", 1)[1]))
+            continue
         values.append(printed(log, "vref_avg_mv"))
     if len(values) < 2:
         raise DatasheetError(f"{folder}: fewer than two sampled dies")
-    return values
+    return values, sorted(lost)
+
+
+def lost_text(corner, lost):
+    if not lost:
+        return ""
+    dies = ", ".join(str(die) for die in lost)
+    return (f" At {corner} {'die' if len(lost) == 1 else 'dies'} {dies} "
+            f"{'is' if len(lost) == 1 else 'are'} left out, since ngspice found no DC operating point "
+            "there and took the end of its transient fallback instead.")
 
 
 def sigma(values):
@@ -335,7 +356,9 @@ def main(argv=None):
     plot_loop(run, plots)
     plot_startup(run, plots)
     plot_chop(run, plots, "fast_sample_1")
-    mc = {corner: mc_values(root / f"mc_{corner}") for corner in ("tt", "slow")}
+    mc, mc_lost = {}, {}
+    for corner in ("tt", "slow"):
+        mc[corner], mc_lost[corner] = mc_values(root / f"mc_{corner}")
     plot_histogram(mc, plots)
     noise, noise_shares = {}, {}
     for corner in CORNERS:
@@ -408,7 +431,8 @@ def main(argv=None):
         "",
         f"The histogram below shows averaged VREF before trim over the dies of the {args.mc}, on the "
         "six extracted blocks. " + " ".join(
-            f"At {corner} the sigma of {len(data)} dies is {sigma(data):.2f} mV." for corner, data in mc.items()),
+            f"At {corner} the sigma of {len(data)} dies is {sigma(data):.2f} mV." + lost_text(corner, mc_lost[corner])
+            for corner, data in mc.items()),
         "",
         f"![Averaged VREF over mismatch]({pictures}/mc_histogram.png)",
         "",

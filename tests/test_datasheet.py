@@ -65,3 +65,16 @@ def test_block_run_gives_area_wiring_and_its_row(tmp_path):
     (folder / "report.json").write_text('{"verdict": "PASS", "figures": {}}')
     with pytest.raises(datasheet.DatasheetError, match="area"):
         datasheet.read_block(folder)
+
+
+def test_mc_leaves_out_a_die_without_a_dc_solution(tmp_path):
+    folder = tmp_path / "spec" / "dc"
+    for die, text in ((1, "vref_avg_mv = 505.1\n"), (2, "vref_avg_mv = 506.3\n"),
+                      (3, "Note: Transient op started\nvref_avg_mv = 480.0\n")):
+        (folder / f"slow_sample_{die}").mkdir(parents=True)
+        (folder / f"slow_sample_{die}" / "run.log").write_text(text)
+    values, lost = datasheet.mc_values(tmp_path)
+    assert values == [505.1, 506.3]
+    assert lost == [3]
+    assert "die 3 is left out" in datasheet.lost_text("slow", lost)
+    assert datasheet.lost_text("tt", []) == ""

@@ -58,15 +58,15 @@ The datasheet, `doc/datasheet.md`, gives every figure with its plots. It is
 written by `make datasheet` from the sign-off run and the long targets.
 
 The columns headed "Six drawn" come from `signoff run signoff/cabvor.toml`
-in the CI run of commit 001a972 (`.ci/run` on a clean clone, 32 min on
-8 cores, every configuration ending SIGNOFF PASS). The CI run of commit
-4043423, whose design files are the same, gave the same figures and
-SIGNOFF PASS on every configuration in 34 min, with `make mc` sharing the
-machine for its last five minutes. There every bench
+in the CI run of commit 15a53fd (`.ci/run` on a clean clone, 95 min on
+8 cores, every configuration ending SIGNOFF PASS). There every bench
 simulates all six analog blocks from their extracted layouts (capacitance
-only) and the phase logic as its synthesised netlist. The column headed
+only) and the phase logic as its synthesised netlist. Every untrimmed
+figure in this section is at trim code 32; the temperature coefficient
+after trim is at each die's best code. The column headed
 "Core drawn" comes from the CI run of commit 4228eba, where only the core
-was extracted and the other blocks were schematics. The schematic column
+was extracted and the other blocks, the filter with its earlier NMOS-only
+switches, were schematics. The schematic column
 comes from `signoff sim ... dc psr stab --schematic` at commit 6c8d595,
 before the 6 pF capacitor on node A was added, which has no effect at DC
 but changes the stability bench's loop. The corners are tt at 1.20 V and
@@ -75,18 +75,18 @@ gives each row of the specification at every corner that it names.
 
 | Row | Limit | Six drawn tt | Six drawn slow | Six drawn fast | Core drawn tt / slow / fast | Schematic tt / slow / fast | Status |
 |---|---|---|---|---|---|---|---|
-| Settled VREF, typical corner | 0.490 V to 0.510 V | 0.5052 V |  |  | 0.5051 V | not run | met |
-| Settled VREF, every corner | 0.460 V to 0.540 V | 0.5052 V | 0.5370 V | 0.4666 V | 0.5051 V / 0.5368 V / 0.4668 V | not run | met |
-| VREF sigma before trim (30 samples) | ≤ 2 mV | 1.13 mV | 1.25 mV | 1.05 mV | 1.02 mV / 1.12 mV / 0.96 mV | 1.07 / 1.19 / 0.97 mV | met |
-| Temperature coefficient after trim | ≤ 80 ppm/°C | 52.8 | 55.4 | 51.7 | 53.2 / 56.5 / 48.8 | not run | met |
-| DC supply rejection | ≥ 45 dB | 56.1 dB | 51.4 dB | 56.6 dB | 56.2 dB / 51.6 dB / 56.1 dB | 54.6 / 49.2 / 55.6 dB | met |
-| Settled mean less averaged VREF | ±1 mV | 0.16 mV | 0.29 mV | 0.13 mV | 0.16 mV / 0.26 mV / 0.14 mV | not run | met |
-| Ripple, peak to peak | ≤ 300 µV | 48.8 µV | 56.0 µV | 43.6 µV | 51.5 µV / 56.3 µV / 51.6 µV | not run | met |
+| Settled VREF, typical corner | 0.490 V to 0.510 V | 0.5051 V |  |  | 0.5051 V | not run | met |
+| Settled VREF, every corner | 0.460 V to 0.540 V | 0.5051 V | 0.5369 V | 0.4665 V | 0.5051 V / 0.5368 V / 0.4668 V | not run | met |
+| VREF sigma before trim (30 samples) | ≤ 2 mV | 1.13 mV | 1.25 mV | 1.04 mV | 1.02 mV / 1.12 mV / 0.96 mV | 1.07 / 1.19 / 0.97 mV | met |
+| Temperature coefficient after trim | ≤ 80 ppm/°C | 52.8 | 55.4 | 51.5 | 53.2 / 56.5 / 48.8 | not run | met |
+| DC supply rejection | ≥ 45 dB | 56.0 dB | 51.4 dB | 56.3 dB | 56.2 dB / 51.6 dB / 56.1 dB | 54.6 / 49.2 / 55.6 dB | met |
+| Settled mean less averaged VREF | ±1 mV | 0.05 mV | 0.14 mV | 0.06 mV | 0.16 mV / 0.26 mV / 0.14 mV | not run | met |
+| Ripple, peak to peak | ≤ 300 µV | 59.5 µV | 67.6 µV | 52.6 µV | 51.5 µV / 56.3 µV / 51.6 µV | not run | met |
 | Supply current | ≤ 40 µA | 26.5 µA |  |  | 26.5 µA | not run | met |
-| Start-up time after a 20 µs ramp | ≤ 150 µs | 41.3 µs | 51.4 µs | 33.8 µs | 41.3 µs / 47.0 µs / 33.8 µs | not run | met |
-| VREF at the end of start-up | 0.460 V to 0.540 V | 0.5053 V | 0.5370 V | 0.4666 V | 0.5051 V / 0.5368 V / 0.4669 V | not run | met |
+| Start-up time after a 20 µs ramp | ≤ 150 µs | 40.1 µs | 46.6 µs | 33.8 µs | 41.3 µs / 47.0 µs / 33.8 µs | not run | met |
+| VREF at the end of start-up | 0.460 V to 0.540 V | 0.5051 V | 0.5369 V | 0.4665 V | 0.5051 V / 0.5368 V / 0.4669 V | not run | met |
 | Phase margin, choppers static | ≥ 55° | 67.8° | 71.9° | 65.4° | 68.3° / 72.5° / 65.9° | 68.1° / 71.6° / 66.3° | met |
-| Model against transistors (model bench) | ±1.5 mV | -0.08 mV | -0.19 mV | -0.47 mV | -0.08 mV / -0.19 mV / -0.60 mV |  | met |
+| Model against transistors (model bench) | ±1.5 mV | -0.08 mV | -0.19 mV | -0.50 mV | -0.08 mV / -0.19 mV / -0.60 mV |  | met |
 | Phase-logic bench failures (Icarus, three delay corners) | 0 | 0 |  |  | 0 |  | met |
 | Unknown outputs after reset (Icarus) | 0 | 0 |  |  | 0 |  | met |
 | Worst slack of the routed phase logic, slow and fast, 5 % derate | ≥ 0 ns | 0.138 ns |  |  | 0.138 ns |  | met |
@@ -114,50 +114,64 @@ hints for the operating point and void a run that takes the fallback
 (note 3.14).
 
 The project adds rows for the findings of its design review. Their results
-are given below, from the same CI run with the six blocks drawn.
+are given below, from the same CI run with the six blocks drawn, at trim
+code 32 except where a row names the codes.
 
 | Row | Limit | Corner | Result |
 |---|---|---|---|
 | Node A switch Ron (row `sense_ron`) | ≤ 10 kΩ | slow | 636 Ω |
 | Open swap-switch current | ≤ 2 nA | fast | 0.76 nA |
 | Filter periods to 1 % (extracted filter alone) | ≤ 20 | slow | 10 |
-| Filter mean offset (extracted filter alone) | ±0.3 mV | fast | 0.076 mV |
+| Filter mean offset (extracted filter alone) | ±0.3 mV | fast | -0.018 mV |
+| Filter mean offset, 90 mV square wave around 0.536 V (extracted filter alone) | ±0.3 mV | slow | -0.030 mV |
+| Filter ripple, 90 mV square wave around 0.536 V (extracted filter alone) | ≤ 300 µV | slow | 164 µV |
 | Start-up release over final current | ≥ 0.6 | slow | 0.85 |
 | Start-up sink over OTA pull-up | ≥ 1.5 | slow | 38.0 |
 | Start-up current after release | ≤ 0.2 µA | every corner | 0.181 µA at fast |
 | Swap break-before-make gap | 2 ns to 10 ns | every corner | 3.22 ns to 4.72 ns |
-| VREF pin current | ±30 pA | fast | -1.45 pA |
+| VREF pin current | ±30 pA | fast | -1.62 pA |
 | Supply rejection at codes 0 and 63 | ≥ 45 dB | every corner | 48.5 dB at slow |
-| Settling residue of the chopped window | ≤ 30 µV | every corner | 1.78 µV at slow |
+| Settling residue of the chopped window | ≤ 30 µV | every corner | 0.75 µV at slow |
 | Traced centroid offsets (seven `match_` rows) | ≤ 0.1 pitch | layout | 0.044 pitch at most (R2A in the core) |
 
 The sampled rows below run on fixed-seed mismatch dies of the six
-extracted blocks, each of which must hold.
+extracted blocks, each of which must hold, at trim code 32 except the two
+trim rows. The ten dies at slow run 97 clock pulses and are judged over
+their last four whole chop periods; their static chop states lie up to
+88.4 mV apart (sample 10).
 
 | Row | Limit | Dies | Result |
 |---|---|---|---|
-| Settled mean less averaged VREF | ±1 mV | two at fast | 0.120 mV and 0.163 mV |
-| Ripple, peak to peak | ≤ 300 µV | two at fast | 58.3 µV and 53.8 µV |
-| Settling residue | ≤ 30 µV | two at fast | 19.8 µV and 22.8 µV |
+| Settled mean less averaged VREF | ±1 mV | two at fast | 0.022 mV and 0.100 mV |
+| Ripple, peak to peak | ≤ 300 µV | two at fast | 53.8 µV and 54.1 µV |
+| Settling residue | ≤ 30 µV | two at fast | 19.9 µV and 23.0 µV |
+| Settled mean less averaged VREF | ±1 mV | ten at slow | -0.54 mV to +0.23 mV |
+| Ripple, peak to peak | ≤ 300 µV | ten at slow | 62.1 µV to 268.5 µV (sample 4) |
+| Settling residue | ≤ 30 µV | ten at slow | 0.2 µV to 13.6 µV |
 | Best trim code | 1 to 62 | five at tt | 34, 33, 33, 33, 34 |
 | Temperature coefficient at the best code | ≤ 80 ppm/°C | five at tt | 53.0 to 54.7 ppm/°C |
-| Start-up time and final VREF | ≤ 150 µs, 0.460 V to 0.540 V | two at slow | 51.4 µs and 49.0 µs, 0.5352 V and 0.5369 V |
+| Start-up time and final VREF | ≤ 150 µs, 0.460 V to 0.540 V | two at slow | 46.5 µs and 48.8 µs, 0.5351 V and 0.5371 V |
 
-The settling residue of the second die at fast is within 7.2 µV of its
+The settling residue of the second die at fast is within 7.0 µV of its
 limit, and a die drawn on another netlist exceeded it (note 4.13 of
 `doc/failures.rst`). With
-300 dies of the six extracted blocks (the two runs of `make mc` at commit
-22c949e, the tt run partly beside the last CI run) the sigma of averaged
-VREF is 0.99 mV at tt and 1.08 mV at slow, against the 2 mV limit. In the
+the dies of the six extracted blocks in the two runs of `make mc` at commit
+15a53fd, the sigma of averaged VREF before trim is 0.99 mV over 300 dies at
+tt and 1.08 mV over 299 dies at slow, against the 2 mV limit. Die 215 at
+slow is left out: ngspice found no DC operating point for one of its two
+chop states and took the end of its transient fallback (note 6.3 of
+`doc/failures.rst`). In the
 CI run the best trim codes of the nominal dies are 34 at tt, 38 at slow
 and 31 at fast.
 
 CI starts every configuration at once, with four signoff jobs a core for
-the reference, so that its ten whole-reference runs share the eight cores
-from the start. With the six blocks drawn it takes 32 min, over the
-30 min aim, and its ngspice runs use 13 100 s of CPU; the longest, the
-start-up at fast, used 1 074 s (note 4.13 of `doc/failures.rst` and the
-pending list).
+the reference, so that its twenty whole-reference runs share the eight cores
+from the start. With the six blocks drawn it takes 95 min, over the
+30 min aim, and its ngspice runs use 42 800 s of CPU: 20 500 s in the ten
+chopped runs at slow on sampled dies, 11 000 s in the five start-up runs
+and 7 800 s in the other five chopped runs. The longest, the start-up of
+slow sample 2, used 2 221 s (notes 4.13 and 6.1 of `doc/failures.rst` and
+the pending list).
 
 The project plants five faults, each a patch in `tests/faults/` that
 signoff applies to a copy. A fault in a drawn block patches its layout
@@ -167,7 +181,7 @@ bench simulates the extracted layout.
 | Fault | Slip | Caught by |
 |---|---|---|
 | `mirror_raw_unit_on_bias` | one R3-branch mirror unit drains into the amplifier's bias line, in the schematic and the layout | row `model_raw_ratio`, the mirror ratio that the model bench fits (0.5 against 0.995 to 1.005) |
-| `filter_switch_length` | the filter's tracking switches drawn 3 µm long instead of 0.3 µm, in the schematic and the layout | row `filter_offset` at fast (-0.65 mV against ±0.3 mV on the extracted filter) |
+| `filter_switch_length` | the filter's tracking NMOS switches drawn 4.6 µm long instead of 0.46 µm, in the schematic and the layout | row `filter_offset` at fast (-1.22 mV against ±0.3 mV on the extracted filter) |
 | `mirror_matching_swap` | an edge branch A unit and a centre R3-branch unit trade drains in the mirror's connectivity table, layout only | row `match_mirror_b_r3` (5.0 pitches against 0.1); LVS still matches |
 | `s2_in_state_1` | S2 decoded from count 0, so it rises with S1 | row `logic_bench` |
 | `foot_switch_on_x_anode` (core) | the Y foot switch drawn onto the X anode | LVS of `signoff/cabvor_core.toml` |
@@ -214,7 +228,7 @@ runs. They are from the extracted layouts of the run named in section 2.
 | `cabvor_core` | 407.9 µm × 78.9 µm | 32 189 µm² | 2 854 fF | 368 | 5.30 µm | no error | match, 129 devices |
 | `cabvor_mirror` | 253.4 µm × 171.4 µm | 43 431 µm² | 3 621 fF | 24 | no N+ outside a well | no error | match |
 | `cabvor_ota` | 203.9 µm × 60.4 µm | 12 316 µm² | 631 fF | 13 | 6.79 µm | no error | match |
-| `cabvor_filter` | 106.4 µm × 53.9 µm | 5 731 µm² | 116 fF | 4 | 6.89 µm | no error | match, 23 devices |
+| `cabvor_filter` | 106.4 µm × 60.4 µm | 6 422 µm² | 140 fF | 4 | 7.08 µm | no error | match, 33 devices |
 | `cabvor_startup` | 208.3 µm × 32.8 µm | 6 837 µm² | 415 fF | 12 | 8.65 µm | no error | match, 37 devices |
 | `cabvor_swapdrv` | 15.2 µm × 8.0 µm | 121 µm² | 16 fF | 0 | 1.68 µm | no error | match |
 
